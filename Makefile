@@ -1,0 +1,61 @@
+# =============================================================================
+# Makefile: build, check and sign off the bulksense library
+# =============================================================================
+
+SHELL   := /bin/bash
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CELLS   := bl_inv_1 bl_tapmon
+CONFIGS := signoff/bulksense.toml
+LIMITS  := $(wildcard signoff/*.limits.toml)
+STAGE    = /usr/bin/time -f "stage $@: wall %e s, cpu %U s user + %S s system"
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: library views test validate signoff pending check clean
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Library
+# -----------------------------------------------------------------------------
+
+library: $(VENV)/stamp
+	$(STAGE) $(PYTHON) -m bulksense.build --gds build/gds \
+	    --lef build/views/lef --verilog build/views/verilog $(CELLS)
+
+# refresh the committed views from a fresh build
+views: library
+	mkdir -p views/lef views/verilog
+	cp build/views/lef/*.lef views/lef/
+	cp build/views/verilog/*.v views/verilog/
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+validate:
+	$(STAGE) bash -c 'set -e; for file in $(CONFIGS) $(LIMITS); do \
+	    echo "validate $$file"; signoff validate $$file; done'
+
+test: $(VENV)/stamp
+	$(STAGE) $(PYTHON) -m pytest -q tests
+
+signoff: library
+	$(STAGE) signoff run signoff/bulksense.toml
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+check: validate test library signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+# =============================================================================
+# recipe.py: row template and drawing of a library cell
+# =============================================================================
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from bulksense import rules
+from bulksense.primitives.geometry import Box, Plan
+from bulksense.primitives.pcells import draw, layer_index
+
+
+class RecipeError(ValueError):
+    pass
+
+
+@dataclass
+class Port:
+    name:      str
+    direction: str
+    use:       str = "SIGNAL"
+
+
+@dataclass
+class Pin:
+    net:   str
+    box:   Box
+
+
+@dataclass
+class Recipe:
+    name:   str
+    sites:  int
+    ports:  list
+    nets:   list = field(default_factory=list)
+    island: bool = True
+    function: str = ""
+
+    # -------------------------------------------------------------------------
+    # Template
+    # -------------------------------------------------------------------------
+
+    @property
+    def width(self):
+        return self.sites * rules.SITE_WIDTH
+
+    @property
+    def port_names(self):
+        return [port.name for port in self.ports]
+
+    def template(self):
+        width, height = self.width, rules.ROW_HEIGHT
+        half_rail = rules.RAIL_WIDTH // 2
+        plan = Plan()
+        pins = [
+            Pin("VSS", plan.add("Metal1", 0, -half_rail, width, half_rail)),
+            Pin("VDD", plan.add("Metal1", 0, height - half_rail, width, height + half_rail)),
+        ]
+        plan.add("prBoundary", 0, 0, width, height)
+        if self.island:
+            low, high = rules.VPW_TRACK
+            pins.append(Pin("VPW", plan.add("Metal2", 0, low, width, high)))
+            low, high = rules.VNW_TRACK
+            pins.append(Pin("VNW", plan.add("Metal2", 0, low, width, high)))
+        return plan, pins
+
+    def nwell_band(self, plan):
+        low, high = rules.NWELL_BAND
+        plan.add("NWell", -rules.NWELL_OVER_X, low, self.width + rules.NWELL_OVER_X, high)
+
+    def kit_band(self, plan, band):
+        layer, (low, high), over = rules.KIT_BANDS[band]
+        plan.add(layer, -over, low, self.width + over, high)
+
+    # -------------------------------------------------------------------------
+    # Cell body, given by each recipe
+    # -------------------------------------------------------------------------
+
+    def body(self, plan):
+        """Add the cell's devices and wires; return (pins, labels)."""
+        raise NotImplementedError
+
+    # -------------------------------------------------------------------------
+    # Checks and drawing
+    # -------------------------------------------------------------------------
+
+    def resolve(self):
+        plan, pins = self.template()
+        body_pins, labels = self.body(plan)
+        pins = pins + body_pins
+        known = set(self.port_names) | set(self.nets)
+        for pin in pins:
+            if pin.net not in known:
+                raise RecipeError(f"{self.name}: pin on unknown net {pin.net!r}")
+            if pin.net not in self.port_names:
+                raise RecipeError(f"{self.name}: pin on {pin.net!r}, which is not a port")
+        for net, _box in labels:
+            if net not in known:
+                raise RecipeError(f"{self.name}: label on unknown net {net!r}")
+        missing = set(self.port_names) - {pin.net for pin in pins}
+        if missing:
+            raise RecipeError(f"{self.name}: ports without a pin: {sorted(missing)}")
+        return plan, pins, labels
+
+    def draw(self, cell):
+        plan, pins, labels = self.resolve()
+        layout = cell.layout()
+        draw(plan, cell, layout)
+        for pin in pins:
+            layer = pin.box.layer
+            pin_layer = layer_index(layout, rules.PIN_PURPOSE[layer])
+            shape = db.Box(pin.box.left, pin.box.bottom, pin.box.right, pin.box.top)
+            cell.shapes(pin_layer).insert(shape)
+            cell.shapes(pin_layer).insert(db.Text(pin.net, db.Trans(shape.center())))
+        for net, box in labels:
+            text_layer = layer_index(layout, rules.TEXT_PURPOSE[box.layer])
+            centre = db.Box(box.left, box.bottom, box.right, box.top).center()
+            cell.shapes(text_layer).insert(db.Text(net, db.Trans(centre)))
+        return cell
+
+    def build(self, layout):
+        cell = layout.create_cell(self.name)
+        self.draw(cell)
+        return cell
