@@ -1,0 +1,50 @@
+=============================
+bulksense risks and outcomes
+=============================
+
+1 Risks
+=======
+
+The plan names open questions that are settled by the first part of the work that meets them. Each is listed below with the part that meets it and its outcome so far. A risk without an outcome has not been met yet and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Risk
+     - Met in
+     - Outcome
+   * - LVS of tapless cells whose bodies are on VNW and VPW, with library.tap set to bl_tapmon
+     - first cells
+     - Partly settled, see 2.1. signoff's lvs matches bl_inv_1 (2 devices, 6 ports) and bl_tapmon (0 devices, 4 ports), but it does not judge the bodies in the cell's own run. They are compared by the routed check, which needs the first routed block, so this stays open on the pending list under bulksense:routed.
+   * - LU.a and LU.b, held only by the kit's maximal deck
+     - first routed block
+     - Not met yet. The rule table carries both, and the rule-deck test draws each at its value and one grid step past it.
+   * - The router with abutted VNW pins, and VPW joined to VSS through the substrate in signoff's routed LVS
+     - first routed block
+     - Not met yet. The second review's case S3 adds that the substrate join alone leaves island ties without a metal path to VSS (doc/design_review.rst).
+   * - bl_site_2h rows and their parity in OpenROAD
+     - shift register in the block
+     - Not met yet.
+   * - isolbox extraction for bl_nbbics
+     - second stage of cells
+     - Not met yet.
+   * - Detection of 50 ps pulses at ss, with the well capacitance added
+     - the sensor and its benches
+     - Not met yet. The second review's case S2 reports a conflict with the 50 mV droop row.
+   * - A Liberty model for a cell whose set input is a current
+     - the sensor and its benches
+     - Not met yet.
+   * - CI time on 2 cores
+     - every part
+     - Open. The 2-core rehearsal has not been run, see signoff/pending.
+
+2 Outcomes
+==========
+
+2.1 Tapless bodies in signoff's LVS
+-----------------------------------
+
+Magic extracts the PMOS body of bl_inv_1 as the unlabelled NWell node and the NMOS body as the substrate. signoff names them VNW and VPW in the netlist it hands to netgen and to the pex check (build/signoff/bulksense/netlists/bl_inv_1.spice holds ``X0 Y A VSS VPW sg13_lv_nmos`` and ``X1 Y A VDD VNW sg13_lv_pmos``), so the cell matches its CDL. The run notes that a tap's ties to the wells are not judged in its own cell and that the routed check compares each transistor's body. The bodies are therefore first judged against real ties in the routed block.
+
+The extracted netlist holds no capacitance between the NWell and the substrate, as the plan expects from the kit's Magic rules. The strike studies add it from the drawn well.
