@@ -19,8 +19,8 @@ export PDK_ROOT ?= /opt/pdk
 # -----------------------------------------------------------------------------
 
 $(VENV)/stamp: requirements.txt
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	$(STAGE) bash -c 'python3 -m venv $(VENV) && \
+	    $(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt'
 	touch $@
 
 # -----------------------------------------------------------------------------

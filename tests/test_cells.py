@@ -144,3 +144,21 @@ def test_verilog_refuses_unknown_input():
     recipe.function = "!B"
     with pytest.raises(verilog.VerilogError, match="not an input"):
         verilog.model(recipe)
+
+
+# -----------------------------------------------------------------------------
+# Cells as PCells of the library
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(RECIPES))
+def test_cell_pcell_matches_recipe(name):
+    from bulksense.primitives import pcells
+    pcells.library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    placed = layout.create_cell(name, pcells.LIBRARY_NAME, {})
+    direct = RECIPES[name].build(layout)
+    for index in layout.layer_indexes():
+        ours = db.Region(placed.begin_shapes_rec(index))
+        theirs = db.Region(direct.begin_shapes_rec(index))
+        assert (ours ^ theirs).is_empty(), layout.get_info(index)

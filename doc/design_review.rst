@@ -1,0 +1,222 @@
+=======================
+bulksense design review
+=======================
+
+1 Basis
+=======
+
+The plan of the library (the architecture) has been checked against the specification twice. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
+
+The library is built in the order of the architecture, section 11. The parts named in the tables below are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Step
+     - Part
+     - State
+   * - 1
+     - the template and the first cells (row template, rule module, primitives, LEF writer, bl_inv_1, bl_tapmon and the library's signoff configuration)
+     - being built
+   * - 2
+     - the placement and routing solver with its checker
+     - not built
+   * - 3
+     - the characteriser and the first Liberty, Verilog and datasheets
+     - not built
+   * - 4
+     - the sensor and its benches
+     - not built
+   * - 5
+     - the first routed block
+     - not built
+   * - 6
+     - the DICE flip-flop and its critical-charge study
+     - not built
+   * - 7
+     - the shift register in the block
+     - not built
+   * - 8
+     - the full strike study
+     - not built
+   * - 9
+     - the second stage of cells and the fast corner
+     - not built
+
+A test that belongs to a later part is named with that part and has not been run. Every item not built stands on the pending list.
+
+2 First review
+==============
+
+The findings of the first review are given below with the project's fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An analog configuration with only tt and ss is refused by ``signoff validate``, which needs a typical corner and two extremes. The strike structures could not have been signed off at all.
+     - blocks
+     - The strike structures carry tt, ss and ff from their first version. Rows that the specification names at typical and slow carry corners tt and ss with that reason.
+     - ``signoff validate`` on every configuration and limits file, the first stage of CI, which comes with the first part and covers both locked limits files. The strike configuration itself is validated with the sensor and its benches and has not been run.
+   * - R2
+     - The tapmon fault pointed at a detection row over both profiles. That row already fails on the clean design (50 ps pulses at ss), so the fault could not turn a pass into a fail.
+     - blocks
+     - One detection row per profile. The fault's second entry targets the double-exponential row, and no fault points at a pending row. Struck and probed nets carry top-cell labels.
+     - Both entries of tapmon_bulk_to_vdd caught by signoff's faults check. Belongs to the sensor and its benches, not run yet.
+   * - R3
+     - The spacing fault could not make DRC fail. On a fixed track pitch a looser spacing constraint moves nothing, and where it did move a wire the checker stopped the build before any GDS was written.
+     - blocks
+     - The track pitch comes from the rule table. The generator writes the GDS first, and check-layout is a make target of its own. The fault has two entries, one on drc and one on check-layout, which must print M1.b.
+     - Both entries of solver_spacing_loose caught, with the patched cell's GDS shown to differ. Belongs to the placement and routing solver, not run yet.
+   * - R4
+     - A strike on the flip-flop's inverted-reset net reaches X1 and X3 at once. In the toy DICE ring of the design review of the architecture, section 2, 60 fC on that net flipped the latch while each storage node alone held.
+     - degrades (hardening)
+     - The two members of a pair are reset from two separate inverted-reset nets, and clock nets that write both members are split the same way. Every internal net is struck.
+     - The critical-charge bench over every internal net, both stored values and both clock phases, up to 200 fC (row dice_single_node_upsets). Belongs to the DICE flip-flop and its critical-charge study, not run yet.
+   * - R5
+     - The link-cut fault flipped Q for one link, node and stored value only, and a link cut in the layout alone broke LVS against the hand-written CDL.
+     - blocks
+     - The patch cuts the slave's restoring PMOS of the node that Q is buffered from, in the recipe and the CDL together. The bench strikes that node while it stores the value that only this device restores.
+     - dice_link_cut caught, with the run log showing Q flipped. Belongs to the DICE flip-flop and its critical-charge study, not run yet.
+   * - R6
+     - Characterisation alone needed about 96 core-minutes and the studies had no stage, so CI on 2 cores would take far more than 60 minutes, and on 8 cores it would approach that once the fast corner lands.
+     - blocks
+     - Budgets in core-minutes from measured unit costs, studies included, 240 core-minutes in all. Rule cases share one deck call, constraint tables are 4 by 4, searches are seeded and bounded by run counts, and many points share one ngspice process.
+     - Every CI stage prints its wall and CPU time, from the first part on. The rehearsal under ``taskset -c 0,1`` has not been run, and its time stands on the pending list until it is under 60 minutes.
+   * - R7
+     - Optimal solves with a lexicographic objective cannot close on the flip-flop (about 52 devices and tens of thousands of routing variables) under a count limit on one worker, so the central cell would never build.
+     - blocks
+     - Satisfaction solves, with the width searched upward and spans bounded by constraints. INFEASIBLE is a proof that moves the search on. The flip-flop is solved in slices.
+     - A unit test builds the largest slice models under the CI limit and asserts that they close within half of it. Belongs to the placement and routing solver, with the slices of the DICE flip-flop, not run yet.
+   * - R8
+     - The kit's Magic extraction rules carry no NWell-to-substrate capacitance, so sensitivity thresholds come out optimistic by about 10 to 40% on the ten-inverter chain.
+     - degrades (main figure)
+     - The drawn NWell area and perimeter of each island become a stated junction element on BULK, with low and high values and their source, and the worse result is reported. The hand calculation is Q = (C_W + C_F)(VDD - V_trip).
+     - A unit test of the area measurement on a drawn rectangle, and a bench comparing the well's step under a fixed charge with Q / C. Belongs to the sensor and its benches, not run yet.
+   * - R9
+     - DICE pair members placed in different rows of the double-height cell sit 0.7 to 1.2 um apart in one NWell band, and a span objective pulls them into one column.
+     - degrades (hardening)
+     - D_pair = 3.0 um between any drain diffusions of the two members, NMOS and PMOS alike, stated once in the rule module. Pair members stand at opposite ends of the cell.
+     - A drawn pair across the middle rail must measure 0.7 to 1.2 um and fail, and the built cell must meet D_pair (row dice_pair_spacing). Belongs to the DICE flip-flop and its critical-charge study, not run yet.
+   * - R10
+     - A LEF written from labelled metal turns every inner label into a pin that the CDL lacks, so either a fault bench is void or lvs, lef and liberty fail on the clean build.
+     - blocks
+     - Ports are drawn on the pin purpose only, and inner nets get text-only labels (8/25, 10/25). The LEF takes its pins from the pin purpose and the port list.
+     - A unit test holding each LEF's pins equal to its CDL ports, which comes with the LEF writer of the first part. That both layout faults are caught and not void belongs to the sensor and its benches and to the DICE flip-flop, not run yet.
+   * - R11
+     - The false-flag row had no structure that makes its pattern, because chains cancel their own well currents. Ten parallel inverters falling together put about 3.7 fC into the well within 35 ps (the design review of the architecture, section 2), so fifty come close to the 50 ps detection charge.
+     - degrades
+     - Banks of 10, 30 and 50 parallel inverters in islands, judged at all three corners. A strike on a bank must still raise FLAG_OUT.
+     - The bank bench, with one figure compared with N times 0.38 fC over the summed well capacitance. Belongs to the sensor and its benches, not run yet.
+
+3 Second review
+===============
+
+The cases of the second review are given below with the outcome of working each against the plan. None is fixed yet, because each falls in a part that is not built. The rule that each sets for its part is given in the fix column and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 9 27 25
+
+   * - No.
+     - Failing case
+     - Holds
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A particle that lifts one DICE node through its off PMOS and pulls the next node of the ring down through its off NMOS flips the latch. Only X1/X3 and X2/X4 are spaced, so adjacent nodes can stand 0.7 um apart while dice_pair_spacing passes.
+     - yes
+     - degrades (hardening)
+     - None yet, the flip-flop is not built. Rule for it: the four adjacent pairs (X1/X2, X2/X3, X3/X4, X4/X1) are sensitive pairs as well, in the placer's D_pair constraint, in the spacing measurement and in the rule on shared clock and reset nets.
+     - Adjacent pairs struck together with opposite polarities in the critical-charge bench, and dice_pair_spacing measured over all six pairs. Belongs to the DICE flip-flop and its critical-charge study, not run yet.
+   * - S2
+     - The 50 mV droop of a fifty-inverter bank needs about 8 fF of well per inverter. With that well, a 50 ps strike at the SET threshold moves FLAG_B too little to trip the plan's latch.
+     - yes
+     - blocks (sensor)
+     - None yet, the sensor is not built. Rule for it: no sensor layout until one schematic sizing meets bank50_well_droop, bank50_false_flags and chain10_unflagged_sets_p50 together at their corners. Added well capacitance with a sensing stage that trips at a drop of about 0.15 V is one way.
+     - The bank and chain benches of one sizing in schematic runs, then on the extracted structures. Belongs to the sensor and its benches, not run yet.
+   * - S3
+     - The island's P+ ties reach VSS only through the substrate, and neither LVS nor LU.b can tell. Beside a VSS rail shared by two stacked islands, the nearest tie that metal joins to VSS is a row pair or more away.
+     - yes
+     - degrades (latch-up)
+     - None yet, islands are not built. Rule for the first routed block: in islands without nBuLay, VPW is joined to the VSS rail in metal at every tapmon position, by a tapmon variant or a strap cell, and the join is checked with substrate connectivity left out.
+     - A connectivity check from each island tie to VSS without the substrate, beside LU.a and LU.b in the routed block. Belongs to the first routed block, not run yet.
+   * - S4
+     - The reset row reads FLAG_OUT only while RESET_N is low. A reset device that lifts FLAG_B part way against M7 clears FLAG_OUT but not the latch, and FLAG_OUT returns when RESET_N rises.
+     - yes
+     - degrades (reset)
+     - None yet, the sensor is not built. Rule for its bench: RESET_N is released after 1 ns, and chain10_reset_clear gets no value if FLAG_OUT rises again before the end of the run or if a second strike after the release is not flagged.
+     - The reset bench of the ten-inverter chain at all three corners. Belongs to the sensor and its benches, not run yet.
+   * - S5
+     - The upset bench keeps D at the stored value, so a strike that opens write devices rewrites that same value. A clock net that writes several nodes can ship with a count of 0.
+     - yes
+     - degrades (hardening)
+     - None yet, the flip-flop is not built. Rule for its bench: every net is struck with D equal to the stored value and with D opposite to it, set after the capturing edge, for both stored values and both clock phases.
+     - The critical-charge bench (row dice_single_node_upsets). Belongs to the DICE flip-flop and its critical-charge study, not run yet.
+   * - S6
+     - The detection rows do not say which inverter is struck. A strike near the chain's input needs more current for an SET than a strike on the last inverter, while the sensor's threshold hardly moves, so an SET from the last inverter can go unflagged.
+     - yes
+     - degrades (main figure)
+     - None yet, the benches are not built. Rule for them: the SET threshold and the misses are found for every off PMOS of the chain at both input levels, the least threshold is reported, and each row counts its misses over all positions.
+     - The ten-inverter detection rows belong to the sensor and its benches, and the thirty- and fifty-inverter chains to the full strike study. Not run yet.
+
+4 Working of the second review
+==============================
+
+4.1 S1, adjacent DICE nodes
+---------------------------
+
+The working uses the ring of the case, in which node Xi has its PMOS gated by X(i-1) and its NMOS gated by X(i+1), storing 0101. A node at 0 can only be lifted (charge collected by its off PMOS drain) and a node at 1 only pulled down (by its off NMOS drain). Lifting X1 and pulling X2 down turns off both devices of X1 and both of X2, so the two struck nodes keep their wrong values. X3 and X4 each have one device on that is driven by a struck node and one driven by the other unstruck node. Whichever of them gives way first, the loop through X3 and X4 completes the change to 1010, whatever the ratio of NMOS to PMOS strength.
+
+With 0101 stored, X3 lifted with X4 pulled down flips the latch in the same way. X2 pulled down with X3 lifted, or X4 pulled down with X1 lifted, leaves the two unstruck nodes floating at their right values, and the struck nodes recover. With 1010 stored the flipping pairs are X2/X3 and X4/X1. Every adjacent pair is therefore sensitive in one of the two stored values, as the off PMOS drain of Xi beside the off NMOS drain of X(i+1). In the kit inverter the NMOS and PMOS diffusions are about 0.75 um apart, so one particle track can reach both drains.
+
+The architecture, section 3.5, and the row dice_pair_spacing name only X1/X3 and X2/X4 as pairs, so the case holds.
+
+.. note::
+
+   **Schematic run (S1).** The schematic run of this case is reported in the project's review runs, in the entry for S1.
+
+4.2 S2, well droop against 50 ps detection
+------------------------------------------
+
+Fifty outputs falling together take about 50 x 0.4 fC = 20 fC from the well within one edge. The path from VDD through M8 and M2 is weak by design, so this charge comes first from the well capacitance. The runs of the architecture, section 3.3, used 20 fF on ten inverters (2 fF per inverter), which gives the fifty-inverter bank about 100 fF and a droop of about 200 mV, four times the limit of bank50_well_droop. Holding 50 mV needs 400 fF, or 8 fF per inverter. The case's arithmetic is right. At a 50 mV droop, 100 fF gives only 5 fC, and if the sensor were to supply the other 15 fC within a 30 ps edge, it would need 500 uA at a 50 mV drop, a path of about 100 ohm, and a 232 uA strike (the lowest SET threshold of section 3.3) would then move FLAG_B by only about 23 mV.
+
+With 8 fF per inverter the ten-inverter island has 80 fF. A 50 ps strike at the tt SET threshold (438 uA) carries about 22 fC and lowers FLAG_B by at most 22 fC / 80 fF = 0.27 V, less with C_F. In the runs of section 3.3 FLAG_B stopped near 0.64 V at ss without a trip, a drop of 0.44 V, so the plan's latch needs a larger drop than that well allows. The droop of a bank of N inverters is N x 0.4 fC over N times the well per inverter, so a smaller island does not lower it, and a smaller well per inverter raises it. The case holds.
+
+A sensing stage that trips at a drop of 0.15 V leaves a narrow window. The well must then lie between 8 fF per inverter (droop) and about 22 fC / 0.15 V / 10 = 15 fF per inverter less the FLAG_B share (detection at tt), or about 12 fF at ss, where the 50 ps SET threshold of 363 uA carries about 18 fC. The switching charge is largest at ff, which narrows the window further.
+
+.. note::
+
+   **Schematic run (S2).** The schematic run of this case is reported in the project's review runs, in the entry for S2.
+
+4.3 S3, island ties and VSS
+---------------------------
+
+bl_tapmon ties the p-side to the VPW track and has no tie to a rail (the architecture, section 3.2), bl_wellbreak carries no track (section 2.4), and the join of VPW to VSS is left to the substrate (section 2.3). A single island inside the core keeps such ties close, because its outer VSS rails are shared with the neighbouring rows, whose kit cells tie the substrate under that same rail. Where two islands are stacked on the pairs (0,1) and (2,3), the VSS rail at y = 7.56 um has island cells on both sides. The nearest tie that metal joins to VSS is then under the next VSS rail that borders kit cells, 7.56 um away in this stack. In islands wider than 40 um it is more than 20 um away for three stacked pairs at a core edge, or six within the core. The plan sets no bound on stacking.
+
+The kit's LVS joins VPW to VSS through the substrate, and LU.b counts the P+ ties of bl_tapmon as ties, so neither check can see a tie that metal does not join to VSS. Strike current into the substrate then lifts the local p-side over a longer path than the latch-up rules assume. The case holds, with the distance set by the stack. Without nBuLay, VPW and VSS are the same substrate already, so a metal join changes no net of the netlist.
+
+4.4 S4, reset and re-arming
+---------------------------
+
+After a detection FLAG is high and the strong M7 holds FLAG_B low. The reset PMOS, from VDD to FLAG_B, must lift FLAG_B past the switching point of M5 and M6, which the plan sets near VDD (strong M6, weak M5). An output inverter of ordinary sizing switches near mid-supply, so FLAG_OUT falls as soon as FLAG_B passes VDD / 2. A reset device that lifts FLAG_B only to about VDD - 0.3 V clears FLAG_OUT within the 1 ns of the row while FLAG stays high, and when RESET_N rises M7 pulls FLAG_B low again and FLAG_OUT returns without a strike.
+
+The row chain10_reset_clear measures only the time from RESET_N falling to FLAG_OUT below 10% of VDD. The plan does not size the reset PMOS against M7, so whether the planned cell fails is open, but the row cannot tell either way. RESET_N must clear the flag and re-arm the sensor, so the case holds.
+
+4.5 S5, D during the upset bench
+--------------------------------
+
+With CLK stopped low the master is transparent and follows D, and the slave holds. A strike on a slave clock net opens the slave's write devices for a moment, and the slave takes the master's value, which is D. With D equal to the stored value nothing changes, and with D opposite the state is lost. In the other phase the same holds for the master's clock nets, because the slave is then transparent. The architecture, section 7.3, sets both stored values and both clock phases but leaves D unstated, and a bench that keeps D at the value it clocked in cannot count an upset from a clock net that writes several nodes. The case holds.
+
+4.6 S6, position of the struck inverter
+---------------------------------------
+
+The architecture, section 7.1, strikes the drain of a PMOS that is off without saying which one, and defines one SET threshold per chain at its output. A pulse struck near the input must survive up to nine more stages, which narrow a short pulse, so its threshold lies above that of a strike on the last inverter, which has only to take the output across VDD / 2. The sensor sees the charge in the common well wherever it enters. With the tt figures of section 3.3 for 50 ps (433 uA for the sensor with the halved well, 438 uA for the SET), any fall of the last-stage threshold by more than about 1% gives an unflagged SET. With the full well the sensor already needs 444 uA or more at tt. For one input level only every second inverter has its PMOS off, so both levels are needed to reach every position. The case holds.
