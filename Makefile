@@ -10,7 +10,8 @@ CONFIGS := signoff/bulksense.toml
 LIMITS  := $(wildcard signoff/*.limits.toml)
 STAGE    = /usr/bin/time -f "stage $@: wall %e s, cpu %U s user + %S s system"
 
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT   ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: library views test validate signoff pending check clean
 

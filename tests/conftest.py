@@ -17,3 +17,7 @@ def root():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "deck: runs the kit's KLayout DRC deck")
