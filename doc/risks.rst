@@ -37,7 +37,7 @@ The plan names open questions that are settled by the first part of the work tha
      - Not met yet.
    * - CI time on 2 cores
      - every part
-     - Open. The 2-core rehearsal has not been run, see signoff/pending.
+     - Met for the first cells, see 2.2. The rehearsal is run again at each step of the plan.
 
 2 Outcomes
 ==========
@@ -48,3 +48,18 @@ The plan names open questions that are settled by the first part of the work tha
 Magic extracts the PMOS body of bl_inv_1 as the unlabelled NWell node and the NMOS body as the substrate. signoff names them VNW and VPW in the netlist it hands to netgen and to the pex check (build/signoff/bulksense/netlists/bl_inv_1.spice holds ``X0 Y A VSS VPW sg13_lv_nmos`` and ``X1 Y A VDD VNW sg13_lv_pmos``), so the cell matches its CDL. The run notes that a tap's ties to the wells are not judged in its own cell and that the routed check compares each transistor's body. The bodies are therefore first judged against real ties in the routed block.
 
 The extracted netlist holds no capacitance between the NWell and the substrate, as the plan expects from the kit's Magic rules. The strike studies add it from the drawn well.
+
+2.2 CI time on 2 cores
+----------------------
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 81.7 s for the first cells, against the limit of 60 minutes. The stages took the wall times below in that run.
+
+=================================  ==========
+Stage                              Wall (s)
+=================================  ==========
+validate                           4.0
+Python environment                 13.3
+unit tests, one kit deck call      29.1
+library                            0.4
+signoff run                        34.6
+=================================  ==========
