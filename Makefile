@@ -47,7 +47,7 @@ validate:
 	    echo "validate $$file"; signoff validate $$file; done'
 
 test: $(VENV)/stamp
-	$(STAGE) $(PYTHON) -m pytest -q tests
+	$(STAGE) bash -c '$(PYTHON) -m pytest -q tests && bash benches/review/test_run.sh'
 
 signoff: library
 	$(STAGE) signoff run signoff/bulksense.toml

@@ -182,7 +182,7 @@ The architecture, section 3.5, and the row dice_pair_spacing name only X1/X3 and
 
 .. note::
 
-   **Schematic run (S1).** The schematic run of this case is reported in the project's review runs, in the entry for S1.
+   **Schematic run (S1).** The run is reported in the review case runs, section 2. In a schematic DICE core at tt, lifting X1 and pulling X2 down together flipped the latch from 11.5 fC, while X1 and X3 lifted together (the pair the plan spaces) needed 32.7 fC and no single node flipped up to 200 fC. Every adjacent pair flipped at 11.5 fC in one of the two stored values, so the run agrees with the working above.
 
 4.2 S2, well droop against 50 ps detection
 ------------------------------------------
@@ -195,7 +195,7 @@ A sensing stage that trips at a drop of 0.15 V leaves a narrow window. The well 
 
 .. note::
 
-   **Schematic run (S2).** The schematic run of this case is reported in the project's review runs, in the entry for S2.
+   **Schematic run (S2).** The run is reported in the review case runs, section 3. A schematic bank of fifty inverters at tt drew 17.4 fC from the well (0.35 fC per falling output, below the 0.4 fC assumed here). With 2 fF of well per inverter the well drooped 123 mV with no path to VDD and 58 mV even through 100 ohm, and with 8 fF per inverter it stayed within 40 mV. The bank's own PMOS devices add about 40 fF to the well, so the droop is below Q / C_W. The droop part of the case holds with somewhat smaller figures, and the detection part needs the sensor.
 
 4.3 S3, island ties and VSS
 ---------------------------
