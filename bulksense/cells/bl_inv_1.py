@@ -2,6 +2,7 @@
 # bl_inv_1.py: tapless inverter, drive 1, for monitored islands
 # =============================================================================
 
+from bulksense import rules
 from bulksense.cells.recipe import Pin, Port, Recipe
 from bulksense.primitives.geometry import mos_stack, via_stack
 
@@ -43,7 +44,7 @@ class Inverter(Recipe):
         source_n = nmos.terminals["d0"][0]
         source_p = pmos.terminals["d0"][0]
         plan.add("Metal1", source_n.left, 0, source_n.right, source_n.top)
-        plan.add("Metal1", source_p.left, source_p.bottom, source_p.right, 3780)
+        plan.add("Metal1", source_p.left, source_p.bottom, source_p.right, rules.ROW_HEIGHT)
 
         # output strap, wide enough for a Via1
         drain_n = nmos.terminals["d1"][0]

@@ -57,7 +57,7 @@ def read_pins(cell):
             if not text.is_text():
                 continue
             point = text.text_trans.disp
-            hits = [p for p in shapes.each() if p.inside(point) or p.bbox().contains(point)]
+            hits = [p for p in shapes.each() if p.inside(point)]
             if not hits:
                 raise LefError(f"{cell.name}: label {text.text_string} lies on no pin shape")
             pins.setdefault(text.text_string, {}).setdefault(metal, db.Region())
