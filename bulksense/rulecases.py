@@ -91,6 +91,9 @@ def transistor(s, gate_left, gate_right, cap_bottom=180, cap_top=180):
 
 # Every builder draws one structure around its own origin, with the rule's
 # dimension set to d (nm) and every other dimension clear of its limit.
+# The helper shapes take fixed sizes, not the rule table, so that a wrong
+# row of the table moves only its own case. Cont and Via1 are drawn at the
+# only size the kit allows.
 
 def nw_a(s, d):
     s.rect("NWell", 0, 0, d, 2000)
