@@ -89,7 +89,7 @@ The findings of the first review are given below with the project's fix and the 
      - Characterisation alone needed about 96 core-minutes and the studies had no stage, so CI on 2 cores would take far more than 60 minutes, and on 8 cores it would approach that once the fast corner lands.
      - blocks
      - Budgets in core-minutes from measured unit costs, studies included, 240 core-minutes in all. Rule cases share one deck call, constraint tables are 4 by 4, searches are seeded and bounded by run counts, and many points share one ngspice process.
-     - Every CI stage prints its wall and CPU time, from the first part on. The rehearsal under ``taskset -c 0,1`` has not been run, and its time stands on the pending list until it is under 60 minutes.
+     - Every CI stage prints its wall and CPU time, from the first part on. The rehearsal under ``taskset -c 0,1`` ran the first part's CI in 81.7 s (bulksense risks and outcomes, section 2.2). It is run again at each step, and its time stands on the pending list whenever it is not under 60 minutes.
    * - R7
      - Optimal solves with a lexicographic objective cannot close on the flip-flop (about 52 devices and tens of thousands of routing variables) under a count limit on one worker, so the central cell would never build.
      - blocks
@@ -109,7 +109,7 @@ The findings of the first review are given below with the project's fix and the 
      - A LEF written from labelled metal turns every inner label into a pin that the CDL lacks, so either a fault bench is void or lvs, lef and liberty fail on the clean build.
      - blocks
      - Ports are drawn on the pin purpose only, and inner nets get text-only labels (8/25, 10/25). The LEF takes its pins from the pin purpose and the port list.
-     - A unit test holding each LEF's pins equal to its CDL ports, which comes with the LEF writer of the first part. That both layout faults are caught and not void belongs to the sensor and its benches and to the DICE flip-flop, not run yet.
+     - The unit tests test_lef_pins_equal_cdl_ports and test_committed_lef_pins_equal_cdl_ports hold each LEF's pins equal to its CDL ports, and a LEF with an extra pin fails (tests/test_cells.py). Labels on inner nets are not used by bl_inv_1 or bl_tapmon yet. That both layout faults are caught and not void belongs to the sensor and its benches and to the DICE flip-flop, not run yet.
    * - R11
      - The false-flag row had no structure that makes its pattern, because chains cancel their own well currents. Ten parallel inverters falling together put about 3.7 fC into the well within 35 ps (the design review of the architecture, section 2), so fifty come close to the 50 ps detection charge.
      - degrades
