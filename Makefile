@@ -13,7 +13,7 @@ STAGE    = /usr/bin/time -f "stage $@: wall %e s, cpu %U s user + %S s system"
 export PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: library views test validate signoff pending check clean
+.PHONY: library views check-layout test validate signoff pending check clean
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -42,6 +42,11 @@ views: library
 # Checks
 # -----------------------------------------------------------------------------
 
+# the solver's layouts read back by code that does not import the solver
+check-layout: library
+	$(STAGE) $(PYTHON) -m bulksense.solver.checker --tapless bl_inv_1 \
+	    $(CELLS:%=build/gds/%.gds)
+
 validate:
 	$(STAGE) bash -c 'set -e; for file in $(CONFIGS) $(LIMITS); do \
 	    echo "validate $$file"; signoff validate $$file; done'
@@ -56,7 +61,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: validate test library signoff pending
+check: validate test library check-layout signoff pending
 
 clean:
 	rm -rf build

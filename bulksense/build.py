@@ -7,6 +7,9 @@ import sys
 import time
 
 from bulksense.cells import RECIPES
+from bulksense.solver.generate import GenerateError
+from bulksense.solver.netlist import NetlistError
+from bulksense.solver.policy import SolveError
 from bulksense.writers import gds, lef, verilog
 
 
@@ -16,6 +19,8 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--lef", default="views/lef")
     parser.add_argument("--verilog", default="views/verilog")
+    parser.add_argument("--conflicts", type=int, default=None,
+                        help="conflicts allowed per solve, to try the stop path")
     args = parser.parse_args(argv)
 
     names = args.cells or list(RECIPES)
@@ -24,14 +29,23 @@ def main(argv=None):
         print(f"build: unknown cells {unknown}; known: {sorted(RECIPES)}", file=sys.stderr)
         return 2
 
+    limits = {} if args.conflicts is None else {"conflicts": args.conflicts}
     for name in names:
         start = time.perf_counter()
         recipe = RECIPES[name]
+        try:
+            solution = recipe.solve(limits)
+        except (SolveError, GenerateError, NetlistError) as error:
+            print(f"build: {error}", file=sys.stderr)
+            return 1
+        for stats in solution.stats:
+            print(f"build: {stats.line()}")
         path = gds.write(recipe, args.gds)
         lef.write(recipe, path, args.lef)
         if recipe.function:
             verilog.write(recipe, args.verilog)
-        print(f"build: {name} in {time.perf_counter() - start:.2f} s")
+        print(f"build: {name} in {time.perf_counter() - start:.2f} s, "
+              f"{recipe.sites} sites ({recipe.width / 1000:g} um)")
     return 0
 
 

@@ -150,3 +150,34 @@ KIT_NWELL_OVERHANG  = 300
 
 # least distance between drain diffusions of a DICE pair
 D_PAIR = 3000
+
+# -----------------------------------------------------------------------------
+# Device rows of a single-height cell
+# -----------------------------------------------------------------------------
+
+# NMOS Activ keeps pSD.j from the substrate tie implant and NW.d from the
+# NWell band; PMOS Activ keeps NW.c inside the band and pSD.i inside the PMOS
+# implant. Devices stand on their row's bottom line where they fit.
+NMOS_BOTTOM      = 600
+NMOS_LOWEST      = KIT_BANDS["substrate tie implant"][1][1] + nm("pSD.j")
+NMOS_HIGHEST     = NWELL_BAND[0] - nm("NW.d")
+PMOS_BOTTOM      = NWELL_BAND[0] + nm("NW.c")
+PMOS_HIGHEST     = KIT_BANDS["PMOS implant"][1][1] - nm("pSD.i")
+
+# every gate column takes its poly contact on this line, between the rows
+GATE_ROW         = 1700
+
+# least distance of each layer from a cell side: half the layer's spacing,
+# so that a cell abuts its own mirror image, and no less than the spacing
+# minus the kit's nearest shape (Activ 0.11, GatPoly 0.105, Metal1 0.105 um)
+SIDE_KEEPOUT = {
+    "Activ":   105,
+    "GatPoly":  90,
+    "Metal1":   90,
+    "Metal2":  105,
+}
+KIT_SIDE_NEAREST = {
+    "Activ":   110,
+    "GatPoly": 105,
+    "Metal1":  105,
+}

@@ -241,3 +241,50 @@ def check_wellbreak(cells, wellbreak_width=rules.WELLBREAK_WIDTH, island_over=ru
     raise_on(problems, "well break fails against the kit")
 
     return WellBreak(worst, setters, gap, least, overhangs)
+
+
+# -----------------------------------------------------------------------------
+# Side keep-outs
+# -----------------------------------------------------------------------------
+
+SIDE_RULES = {"Activ": "Act.b", "GatPoly": "Gat.b", "Metal1": "M1.b", "Metal2": "M2.b"}
+
+
+def side_nearest(cells, layers=tuple(rules.KIT_SIDE_NEAREST)):
+    """Least distance from a side to a shape that does not span the cell,
+    over all cells, per layer, with the cell that sets it."""
+    nearest = {}
+    for layer in layers:
+        best = None
+        for name, cell in sorted(cells.items()):
+            region = cell.shapes.get(layer)
+            if region is None:
+                raise TemplateError(f"{name}: {layer} was not read from the GDS")
+            for polygon in region.each():
+                box = polygon.bbox()
+                if box.left <= cell.boundary.left and box.right >= cell.boundary.right:
+                    continue
+                for gap in (box.left - cell.boundary.left, cell.boundary.right - box.right):
+                    if best is None or gap < best[0]:
+                        best = (gap, name)
+        if best is None:
+            raise TemplateError(f"no cell draws {layer} away from its sides")
+        nearest[layer] = best
+    return nearest
+
+
+def check_keepouts(nearest, keepouts=rules.SIDE_KEEPOUT):
+    problems = []
+    for layer, rule_name in SIDE_RULES.items():
+        if layer not in keepouts:
+            problems.append(f"no side keep-out for {layer}")
+            continue
+        space = rules.nm(rule_name)
+        least = -(-space // 2)
+        if layer in nearest:
+            least = max(least, space - nearest[layer])
+        if keepouts[layer] < least:
+            problems.append(f"{layer} keeps {um(keepouts[layer])} from a side, "
+                            f"{um(least)} is needed for {rule_name}")
+    raise_on(problems, "side keep-outs too small")
+    return True

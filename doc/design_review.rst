@@ -18,10 +18,10 @@ The library is built in the order of the architecture, section 11. The parts nam
      - State
    * - 1
      - the template and the first cells (row template, rule module, primitives, LEF writer, bl_inv_1, bl_tapmon and the library's signoff configuration)
-     - being built
+     - built
    * - 2
      - the placement and routing solver with its checker
-     - not built
+     - built for single-height cells; double height and the flip-flop's slices not built
    * - 3
      - the characteriser and the first Liberty, Verilog and datasheets
      - not built
@@ -74,7 +74,7 @@ The findings of the first review are given below with the project's fix and the 
      - The spacing fault could not make DRC fail. On a fixed track pitch a looser spacing constraint moves nothing, and where it did move a wire the checker stopped the build before any GDS was written.
      - blocks
      - The track pitch comes from the rule table. The generator writes the GDS first, and check-layout is a make target of its own. The fault has two entries, one on drc and one on check-layout, which must print M1.b.
-     - Both entries of solver_spacing_loose caught, with the patched cell's GDS shown to differ. Belongs to the placement and routing solver, not run yet.
+     - Both entries of solver_spacing_loose in signoff/bulksense.toml, caught by signoff's faults check (drc reports M1.b in bl_inv_1, and check-layout prints M1.b). tests/test_faults.py applies the patch to a copy and shows that bl_inv_1's GDS differs from the clean build while the rule table does not.
    * - R4
      - A strike on the flip-flop's inverted-reset net reaches X1 and X3 at once. In the toy DICE ring of the design review of the architecture, section 2, 60 fC on that net flipped the latch while each storage node alone held.
      - degrades (hardening)
@@ -94,7 +94,7 @@ The findings of the first review are given below with the project's fix and the 
      - Optimal solves with a lexicographic objective cannot close on the flip-flop (about 52 devices and tens of thousands of routing variables) under a count limit on one worker, so the central cell would never build.
      - blocks
      - Satisfaction solves, with the width searched upward and spans bounded by constraints. INFEASIBLE is a proof that moves the search on. The flip-flop is solved in slices.
-     - A unit test builds the largest slice models under the CI limit and asserts that they close within half of it. Belongs to the placement and routing solver, with the slices of the DICE flip-flop, not run yet.
+     - tests/test_solver_size.py builds a 52-device DICE-like flip-flop netlist unsliced under half the CI limit. It does not close, because the width search cannot prove the narrowest widths infeasible, and it stays in as a listed miss (todo:solver:unsliced_52). The test of the slices themselves belongs to the DICE flip-flop and has not been run.
    * - R8
      - The kit's Magic extraction rules carry no NWell-to-substrate capacitance, so sensitivity thresholds come out optimistic by about 10 to 40% on the ten-inverter chain.
      - degrades (main figure)
@@ -109,7 +109,7 @@ The findings of the first review are given below with the project's fix and the 
      - A LEF written from labelled metal turns every inner label into a pin that the CDL lacks, so either a fault bench is void or lvs, lef and liberty fail on the clean build.
      - blocks
      - Ports are drawn on the pin purpose only, and inner nets get text-only labels (8/25, 10/25). The LEF takes its pins from the pin purpose and the port list.
-     - The unit tests test_lef_pins_equal_cdl_ports and test_committed_lef_pins_equal_cdl_ports hold each LEF's pins equal to its CDL ports, and a LEF with an extra pin fails (tests/test_cells.py). Labels on inner nets are not used by bl_inv_1 or bl_tapmon yet. That both layout faults are caught and not void belongs to the sensor and its benches and to the DICE flip-flop, not run yet.
+     - The unit tests test_lef_pins_equal_cdl_ports and test_committed_lef_pins_equal_cdl_ports hold each LEF's pins equal to its CDL ports, and a LEF with an extra pin fails (tests/test_cells.py). The solver gives every inner net a text label on 8/25, which the net check of check-layout needs. bl_inv_1 and bl_tapmon have no inner net. That both layout faults are caught and not void belongs to the sensor and its benches and to the DICE flip-flop, not run yet.
    * - R11
      - The false-flag row had no structure that makes its pattern, because chains cancel their own well currents. Ten parallel inverters falling together put about 3.7 fC into the well within 35 ps (the design review of the architecture, section 2), so fifty come close to the 50 ps detection charge.
      - degrades

@@ -52,7 +52,24 @@ A Via1 that lands on Metal1 must keep M1.b (0.18 um) from the 0.44 um rail, so i
 
 Other Metal2, of the cell or of the router, keeps M2.b (0.21 um) from the tracks. This leaves y = 0.82 to 2.96 um for Metal2 that reaches the Metal1 pins from above.
 
-4 Source of the values
+4 Device rows
+=============
+
+Transistors of single-height cells stand in two rows, NMOS below and PMOS above, with the poly contacts of every gate column on one line between them. The limits of the rows are given below.
+
+===============  ======================  ==========================================================
+Item             y (um)                  Reason
+===============  ======================  ==========================================================
+NMOS Activ       0.60 up, 0.48 to 1.44   pSD.j from the substrate tie implant, NW.d from the NWell
+PMOS Activ       2.06 up, at most 3.30   NW.c inside the NWell band, pSD.i inside the PMOS implant
+Gate row         1.70                    Cnt.e from both rows of Activ
+===============  ======================  ==========================================================
+
+A finger wider than the NMOS row allows from 0.60 um is lowered, down to 0.48 um. A wider finger must be split.
+
+Every layer keeps a least distance from the cell sides, so that a cell abuts its mirror image and the kit cells whose shapes come nearest their sides (Activ 0.11 um, GatPoly and Metal1 0.105 um). The distances are Activ 0.105 um, GatPoly and Metal1 0.09 um, and Metal2 0.105 um.
+
+5 Source of the values
 ======================
 
 The values above are held in the rule module (bulksense/rules.py), and the generator takes them from there only. The kit values are re-read from the kit's LEF and GDS by the unit tests, so a change of kit release is caught by a failing test.

@@ -22,7 +22,7 @@ def kit_lef():
 
 @pytest.fixture(scope="module")
 def kit_cells():
-    return kit.read_gds(kit.find_kit(needs=["gds"]).path("gds"), ("NWell", "Activ", "pSD"))
+    return kit.read_gds(kit.find_kit(needs=["gds"]).path("gds"), ("NWell", "Activ", "pSD", "GatPoly", "Metal1"))
 
 
 def layout_of(cells):
@@ -284,3 +284,47 @@ def test_nwell_not_read_fails():
     cells = {"bare": kit.GdsCell("bare", db.Box(0, 0, 480, 3780), {})}
     with pytest.raises(TemplateError, match="bare: NWell was not read"):
         template.check_wellbreak(cells)
+
+
+# -----------------------------------------------------------------------------
+# Side keep-outs
+# -----------------------------------------------------------------------------
+
+def side_cell(name, left, right, width=960, layer="Metal1"):
+    shapes = {layer: db.Region(db.Box(left, 1000, width - right, 1200))}
+    return kit.GdsCell(name, db.Box(0, 0, width, 3780), shapes)
+
+
+def test_kit_side_nearest_matches_rule_module(kit_cells):
+    nearest = template.side_nearest(kit_cells)
+    assert {layer: gap for layer, (gap, _name) in nearest.items()} == rules.KIT_SIDE_NEAREST
+
+
+def test_keepouts_meet_the_kit(kit_cells):
+    nearest = template.side_nearest(kit_cells)
+    assert template.check_keepouts({layer: gap for layer, (gap, _name) in nearest.items()})
+
+
+@pytest.mark.parametrize("left, right, setter", [(100, 300, "a"), (300, 100, "a")])
+def test_side_nearest_takes_either_side(left, right, setter):
+    cells = {"a": side_cell("a", left, right), "b": side_cell("b", 200, 200)}
+    assert template.side_nearest(cells, ("Metal1",)) == {"Metal1": (100, setter)}
+
+
+def test_side_nearest_takes_the_nearer_cell():
+    cells = {"a": side_cell("a", 150, 150), "b": side_cell("b", 120, 140)}
+    assert template.side_nearest(cells, ("Metal1",)) == {"Metal1": (120, "b")}
+    cells = {"a": side_cell("a", 120, 140), "b": side_cell("b", 150, 150)}
+    assert template.side_nearest(cells, ("Metal1",)) == {"Metal1": (120, "a")}
+
+
+def test_side_nearest_needs_the_layer():
+    with pytest.raises(template.TemplateError, match="GatPoly was not read"):
+        template.side_nearest({"a": side_cell("a", 100, 100)}, ("GatPoly",))
+
+
+def test_keepout_one_step_short_fails():
+    keepouts = dict(rules.SIDE_KEEPOUT)
+    keepouts["Metal1"] = rules.SIDE_KEEPOUT["Metal1"] - rules.GRID_NM
+    with pytest.raises(template.TemplateError, match="Metal1 keeps"):
+        template.check_keepouts(rules.KIT_SIDE_NEAREST, keepouts)

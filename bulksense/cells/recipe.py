@@ -3,12 +3,15 @@
 # =============================================================================
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from bulksense import rules
 from bulksense.primitives.geometry import Box, Plan
 from bulksense.primitives.pcells import draw, layer_index
+
+SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
 
 
 class RecipeError(ValueError):
@@ -30,24 +33,48 @@ class Pin:
 
 @dataclass
 class Recipe:
-    name:   str
-    sites:  int
-    ports:  list
-    nets:   list = field(default_factory=list)
-    island: bool = True
+    name:     str
+    ports:    list
+    nets:     list = field(default_factory=list)
+    island:   bool = True
     function: str = ""
+    ties:     tuple = ()
+    schematic: str = ""
+    _solution: object = field(default=None, repr=False, compare=False)
 
     # -------------------------------------------------------------------------
-    # Template
+    # Solved layout
     # -------------------------------------------------------------------------
 
     @property
+    def schematic_path(self):
+        return Path(self.schematic) if self.schematic else SCHEMATICS / f"{self.name}.cdl"
+
+    def solve(self, limits=None):
+        from bulksense.solver.generate import generate
+        self._solution = generate(self, limits=limits)
+        return self._solution
+
+    def solution(self):
+        if self._solution is None:
+            self.solve()
+        return self._solution
+
+    @property
     def width(self):
-        return self.sites * rules.SITE_WIDTH
+        return self.solution().width
+
+    @property
+    def sites(self):
+        return self.width // rules.SITE_WIDTH
 
     @property
     def port_names(self):
         return [port.name for port in self.ports]
+
+    # -------------------------------------------------------------------------
+    # Template
+    # -------------------------------------------------------------------------
 
     def template(self):
         width, height = self.width, rules.ROW_HEIGHT
@@ -74,12 +101,18 @@ class Recipe:
         plan.add(layer, -over, low, self.width + over, high)
 
     # -------------------------------------------------------------------------
-    # Cell body, given by each recipe
+    # Cell body, from the solver
     # -------------------------------------------------------------------------
 
     def body(self, plan):
         """Add the cell's devices and wires; return (pins, labels)."""
-        raise NotImplementedError
+        solution = self.solution()
+        plan.boxes += solution.boxes
+        self.nwell_band(plan)
+        self.kit_band(plan, "substrate tie implant")
+        if any(box.layer == "GatPoly" for box in solution.boxes):
+            self.kit_band(plan, "PMOS implant")
+        return [Pin(net, pad) for net, pad in solution.pins], solution.labels
 
     # -------------------------------------------------------------------------
     # Checks and drawing

@@ -69,7 +69,8 @@ def contact_count(length, pitch_space=None):
     return max(0, (usable + space) // (nm("Cnt.a") + space))
 
 
-def _column(start, length, count, size, space):
+def cut_positions(start, length, count, size, space):
+    """Cuts of one size and spacing, centred in a length, on the grid."""
     used = count * size + (count - 1) * space
     first = start + (length - used) // 2
     first -= first % 5
@@ -137,7 +138,7 @@ def mos_stack(kind, fingers, width, length, contacts=None):
 
     # contacts and their Metal1
     count = contact_count(width)
-    ys = _column(0, width, count, cont, nm("Cnt.b"))
+    ys = cut_positions(0, width, count, cont, nm("Cnt.b"))
     for index, column in enumerate(columns):
         if column is None:
             plan.terminals[f"d{index}"] = []
@@ -181,7 +182,7 @@ def tap_strip(kind, length, pitch=None):
     plan = Plan()
     plan.add("Activ", 0, 0, length, height)
     count = contact_count(length, space)
-    xs = _column(0, length, count, cont, space)
+    xs = cut_positions(0, length, count, cont, space)
     y = nm("Cnt.c")
     for x in xs:
         plan.add("Cont", x, y, x + cont, y + cont)

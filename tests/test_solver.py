@@ -1,0 +1,260 @@
+# =============================================================================
+# test_solver.py: solve policy, netlist reading, grid and placement
+# =============================================================================
+
+import copy
+import dataclasses
+
+import pytest
+from ortools.sat.python import cp_model
+
+from bulksense import build, rules
+from bulksense.cells import RECIPES
+from bulksense.solver import grid as G
+from bulksense.solver import netlist as N
+from bulksense.solver import place as P
+from bulksense.solver.generate import least_sites
+from bulksense.solver.policy import LIMIT, Log, SolveError, solve
+
+INVERTER = """\
+.SUBCKT inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+PORTS = ["A", "Y", "VDD", "VSS"]
+
+
+def netlist_of(tmp_path, text, ports=PORTS, name="inv"):
+    path = tmp_path / f"{name}.cdl"
+    path.write_text(text)
+    return N.read(path, name, ports)
+
+
+def pigeons(count):
+    """count + 1 pigeons in count holes, as clauses: unsatisfiable, and
+    proven only by search, because presolve sees no cardinality in them."""
+    model = cp_model.CpModel()
+    sits = [[model.NewBoolVar(f"p{p}h{h}") for h in range(count)] for p in range(count + 1)]
+    for row in sits:
+        model.AddBoolOr(row)
+    for hole in range(count):
+        for first in range(count + 1):
+            for second in range(first + 1, count + 1):
+                model.AddBoolOr([sits[first][hole].Not(), sits[second][hole].Not()])
+    return model
+
+
+# -----------------------------------------------------------------------------
+# Solve policy
+# -----------------------------------------------------------------------------
+
+def test_unsatisfiable_model_takes_the_infeasible_path():
+    model = cp_model.CpModel()
+    x = model.NewBoolVar("x")
+    y = model.NewBoolVar("y")
+    model.Add(x + y == 3)
+    log = Log()
+    _solver, stats = solve(model, "tiny", "place", log=log)
+    assert stats.status == "INFEASIBLE"
+    assert log == [stats]
+
+
+def test_conflict_limit_stops_with_cell_and_size():
+    with pytest.raises(SolveError, match=r"pigeons: route .*UNKNOWN \(\d+ variables, \d+ constraints"):
+        solve(pigeons(7), "pigeons", "route", conflicts=1)
+
+
+def test_pigeons_close_within_the_limit():
+    _solver, stats = solve(pigeons(7), "pigeons", "route")
+    assert stats.status == "INFEASIBLE"
+    assert stats.conflicts > 1
+
+
+def test_build_stops_on_one_conflict(tmp_path, capsys):
+    status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"),
+                         "--verilog", str(tmp_path / "v"), "--conflicts", "1", "bl_inv_1"])
+    assert status == 1
+    message = capsys.readouterr().err
+    assert "bl_inv_1" in message and "UNKNOWN" in message and "variables" in message
+    assert not (tmp_path / "gds" / "bl_inv_1.gds").exists()
+
+
+def test_solves_repeat(tmp_path):
+    first = copy.deepcopy(RECIPES["bl_inv_1"])
+    second = copy.deepcopy(RECIPES["bl_inv_1"])
+    lines = [[stats.line() for stats in recipe.solve().stats] for recipe in (first, second)]
+    assert lines[0] == lines[1]
+
+
+# -----------------------------------------------------------------------------
+# Netlist
+# -----------------------------------------------------------------------------
+
+def test_inverter_netlist_reads(tmp_path):
+    netlist = netlist_of(tmp_path, INVERTER)
+    assert [(d.kind, d.width, d.length, d.fingers) for d in netlist.devices] == [
+        ("nmos", 740, 130, 1), ("pmos", 1120, 130, 1)]
+
+
+def test_dangling_net_fails(tmp_path):
+    text = INVERTER.replace("MP0 Y A VDD", "MP0 Z A VDD")
+    with pytest.raises(N.NetlistError, match="net Z is dangling"):
+        netlist_of(tmp_path, text)
+
+
+def test_unknown_device_type_fails(tmp_path):
+    text = INVERTER.replace("sg13_lv_pmos", "sg13_hv_pmos")
+    with pytest.raises(N.NetlistError, match="unknown device type 'sg13_hv_pmos'"):
+        netlist_of(tmp_path, text)
+
+
+def test_subcircuit_instance_fails(tmp_path):
+    text = INVERTER.replace(".ENDS", "XI0 A Y VDD VSS other\n.ENDS")
+    with pytest.raises(N.NetlistError, match="only MOS devices"):
+        netlist_of(tmp_path, text)
+
+
+def test_width_off_grid_fails(tmp_path):
+    text = INVERTER.replace("w=740.00n", "w=742.00n")
+    with pytest.raises(N.NetlistError, match="not on the 5 nm grid"):
+        netlist_of(tmp_path, text)
+
+
+def test_garbled_width_fails(tmp_path):
+    text = INVERTER.replace("w=740.00n", "w=7x0n")
+    with pytest.raises(N.NetlistError, match="cannot read the length"):
+        netlist_of(tmp_path, text)
+
+
+def test_ports_must_match_recipe(tmp_path):
+    with pytest.raises(N.NetlistError, match="differ from the recipe"):
+        netlist_of(tmp_path, INVERTER, ["Y", "A", "VDD", "VSS"])
+
+
+def test_fingers_split_width(tmp_path):
+    text = INVERTER.replace("w=740.00n l=130.00n ng=1", "w=1.48u l=130.00n ng=2")
+    device = netlist_of(tmp_path, text).devices[0]
+    assert (device.fingers, device.finger_width) == (2, 740)
+    assert device.diffusions() == ["VSS", "Y", "VSS"]
+
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+
+def test_tracks_are_symmetric_and_keep_off_the_sides():
+    for width in (960, 1440, 1920):
+        for phase in (0, 1):
+            xs = G.tracks(width, phase)
+            assert [width - x for x in reversed(xs)] == list(xs)
+            keep = rules.SIDE_KEEPOUT["Metal1"] + G.M1_WIDTH // 2
+            assert xs[0] >= keep and xs[-1] <= width - keep
+            assert all(b - a == G.PITCH for a, b in zip(xs, xs[1:]))
+
+
+def test_track_pitch_follows_the_rule_table():
+    assert G.PITCH == rules.nm("M1.a") + rules.nm("M1.b")
+
+
+def test_rows_keep_the_pitch_between_anchors():
+    ys = G.rows([510, 1700, 3270])
+    assert ys == (510, 850, 1190, 1700, 2040, 2380, 2720, 3270)
+    assert all(b - a >= G.PITCH for a, b in zip(ys, ys[1:]))
+    # a row just under a pitch short of the next anchor is left out
+    assert G.rows([0, 2 * G.PITCH - 5]) == (0, 2 * G.PITCH - 5)
+    assert G.rows([0, 2 * G.PITCH]) == (0, G.PITCH, 2 * G.PITCH)
+
+
+def test_device_rows_refuse_wide_fingers():
+    assert G.activ_rows("nmos", 740) == (rules.NMOS_BOTTOM, rules.NMOS_BOTTOM + 740)
+    widest = rules.NMOS_HIGHEST - rules.NMOS_LOWEST
+    assert G.activ_rows("nmos", widest)[0] == rules.NMOS_LOWEST
+    with pytest.raises(G.GridError, match="NMOS finger"):
+        G.activ_rows("nmos", widest + 5)
+    widest = rules.PMOS_HIGHEST - rules.PMOS_BOTTOM
+    assert G.activ_rows("pmos", widest)[1] == rules.PMOS_HIGHEST
+    with pytest.raises(G.GridError, match="PMOS finger"):
+        G.activ_rows("pmos", widest + 5)
+
+
+def test_long_gate_takes_more_tracks():
+    contacted = 2 * G.PITCH - 2 * rules.nm("Cnt.f") - G.CONT
+    assert G.finger_tracks(contacted) == 2
+    assert G.finger_tracks(contacted + 5) == 4
+
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+
+def test_inverter_needs_three_tracks(tmp_path):
+    netlist = netlist_of(tmp_path, INVERTER)
+    assert P.tracks_needed(netlist) == 3
+    assert least_sites(3) == 3
+
+
+def test_tracks_needed_takes_the_busier_row(tmp_path):
+    # a second NMOS trail needs a break, so the NMOS row sets the width
+    text = INVERTER.replace(".SUBCKT inv A Y VDD VSS", ".SUBCKT inv A Y VDD VSS B C W Q Z").replace(
+        ".ENDS", "MN1 Z B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n"
+                 "MN2 Q C W VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS")
+    wide_n = netlist_of(tmp_path, text, PORTS + ["B", "C", "W", "Q", "Z"])
+    swapped = [dataclasses.replace(d, kind="pmos" if d.kind == "nmos" else "nmos")
+               for d in wide_n.devices]
+    wide_p = N.Netlist("inv", wide_n.ports, swapped)
+    assert P.tracks_needed(wide_n) == P.tracks_needed(wide_p) == 9
+
+
+def test_tracks_needed_takes_the_gate_columns(tmp_path):
+    # one device per row, on different gates: two gate columns
+    text = INVERTER.replace("MP0 Y A VDD", "MP0 Y B VDD").replace(
+        ".SUBCKT inv A Y VDD VSS", ".SUBCKT inv A Y VDD VSS B")
+    netlist = netlist_of(tmp_path, text, PORTS + ["B"])
+    assert P.tracks_needed(netlist) == 5
+
+
+def test_trails_count_odd_nets():
+    def device(name, source, drain):
+        return N.Device(name, "nmos", drain, "G", source, "VSS", 740, 130, 1)
+    chain = [device("a", "n0", "n1"), device("b", "n1", "n2"), device("c", "n2", "n3")]
+    assert P.trails(chain) == 1
+    assert P.trails(chain + [device("d", "n1", "n4")]) == 2
+    assert P.trails([device("a", "n0", "n1"), device("b", "n2", "n3")]) == 2
+
+
+def test_inverter_shares_its_gate_column(tmp_path):
+    netlist = netlist_of(tmp_path, INVERTER)
+    grid = G.make_grid(1440, 0, island=False)
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"))
+    nmos, pmos = netlist.devices
+    assert placement.gates(nmos) == placement.gates(pmos)
+    drains = [track for device in (nmos, pmos)
+              for track, net in placement.columns(device) if net == "Y"]
+    assert drains[0] == drains[1]
+
+
+def test_too_narrow_grid_is_proven(tmp_path):
+    netlist = netlist_of(tmp_path, INVERTER)
+    log = Log()
+    assert P.place(netlist, G.make_grid(960, 0, island=False), log=log) is None
+    assert all(stats.status == "INFEASIBLE" for stats in log)
+
+
+def test_gate_columns_hold_one_net(tmp_path):
+    text = """\
+.SUBCKT pair A B Y Z VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Z B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1 Z Y VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+    netlist = netlist_of(tmp_path, text, ["A", "B", "Y", "Z", "VDD", "VSS"], "pair")
+    grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), limits={"limit": LIMIT / 2})
+    nets = {}
+    for device in netlist.devices:
+        for track in placement.gates(device):
+            nets.setdefault(track, set()).add(device.gate)
+    assert all(len(held) == 1 for held in nets.values())

@@ -1,0 +1,52 @@
+# =============================================================================
+# test_solver_size.py: a 52-device flip-flop model against half the limit
+# =============================================================================
+
+import pytest
+
+from bulksense.cells.recipe import Port, Recipe
+from bulksense.solver.generate import generate
+from bulksense.solver.policy import LIMIT, SolveError
+
+PORTS = [Port("D", "INPUT"), Port("CLK", "INPUT"), Port("RESET_B", "INPUT"),
+         Port("Q", "OUTPUT"), Port("Q_N", "OUTPUT"),
+         Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
+
+KNOWN_MISSES = {
+    "dice_ff_52": "unsliced, the width search starts from a bound the "
+                  "placement cannot prove infeasible within half the limit; "
+                  "the flip-flop is to be solved in slices",
+}
+
+
+def echo_to(request):
+    plugins = request.config.pluginmanager
+    reporter = plugins.getplugin("terminalreporter")
+    capture = plugins.getplugin("capturemanager")
+
+    def echo(line):
+        if reporter is None or capture is None:
+            print(line)
+            return
+        with capture.global_and_fixture_disabled():
+            reporter.write_line(line)
+    return echo
+
+
+@pytest.mark.parametrize("name", ["dice_ff_52"])
+def test_model_closes_in_half_the_limit(name, cases, request):
+    recipe = Recipe(name=name, ports=PORTS, island=False, schematic=str(cases / f"{name}.cdl"))
+    echo = echo_to(request)
+    echo("")
+    try:
+        solution = generate(recipe, limits={"limit": LIMIT / 2}, echo=echo)
+        problem = None
+    except SolveError as error:
+        problem = str(error)
+
+    if name in KNOWN_MISSES:
+        if problem is None:
+            pytest.fail(f"listed miss {name} now closes, so it must leave KNOWN_MISSES")
+        pytest.xfail(f"listed miss: {KNOWN_MISSES[name]} ({problem})")
+    assert problem is None, problem
+    assert all(stats.work <= LIMIT / 2 for stats in solution.stats)

@@ -1,6 +1,6 @@
 # bulksense
 
-bulksense is a standard-cell library for IHP SG13G2 that flags particle strikes in monitored logic and keeps state through them. Monitored logic stands in islands whose NWell is biased through a bulk built-in current sensor instead of the VDD rail, and upset-hardened DICE flip-flops and latches hold the state that recovery needs. Every cell is drawn by Python code with KLayout, from the kit's 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos) only.
+bulksense is a standard-cell library for IHP SG13G2 that flags particle strikes in monitored logic and keeps state through them. Monitored logic stands in islands whose NWell is biased through a bulk built-in current sensor instead of the VDD rail, and upset-hardened DICE flip-flops and latches hold the state that recovery needs. Every cell is drawn from the kit's 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos) only: its hand-written CDL is placed and routed by OR-Tools CP-SAT and written with KLayout, as described in doc/solver.rst.
 
 ## 1 Cells
 
@@ -20,13 +20,15 @@ The library is built and checked with two commands, run from the repository root
 | Command | Result |
 |---------|--------|
 | `make library` | GDS of every cell in build/gds, LEF and Verilog in build/views |
-| `make check` | validation of the sign-off files, unit tests, the library, a whole `signoff run`, and the pending list |
+| `make check` | validation of the sign-off files, unit tests, the library, `make check-layout`, a whole `signoff run`, and the pending list |
+
+`make check-layout` reads the built GDS back and checks it against the rule table and its own nets, with code that does not import the solver.
 
 `make views` copies a fresh build into the committed views/ folder. .ci/run installs what CI needs, checks that every tool below is present and runs `make check`.
 
 ## 3 Tools
 
-The tools needed are listed below. They come with the machine image, except the Python packages, which `make` installs into build/venv from requirements.txt.
+The tools needed are listed below. They come with the machine image, except the Python packages (KLayout's module, OR-Tools and pytest), which `make` installs into build/venv from requirements.txt.
 
 | Tool | Use |
 |------|-----|
@@ -34,7 +36,8 @@ The tools needed are listed below. They come with the machine image, except the 
 | KLayout (with its Python module) | drawing, the kit's DRC deck |
 | Magic, Netgen | extraction and LVS, run by `signoff` |
 | ngspice | simulation with the kit's models |
-| Python 3.11, GNU make, GNU time | generator, tests, build |
+| Python 3.11, GNU make, GNU time, GNU patch | generator, tests, build, planted faults |
+| OR-Tools CP-SAT (Python package) | placement and routing of every cell |
 | IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk) | rules, models, reference cells |
 
 ## 4 Sign-off
