@@ -258,3 +258,16 @@ MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
         for track in placement.gates(device):
             nets.setdefault(track, set()).add(device.gate)
     assert all(len(held) == 1 for held in nets.values())
+
+
+def test_unreachable_terminal_is_a_proof(tmp_path):
+    # Metal1 of another net over the whole gate row leaves no poly contact
+    from bulksense.solver import layout, route
+    netlist = netlist_of(tmp_path, INVERTER)
+    grid = G.make_grid(1440, 0, island=False)
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"))
+    problem, _drawn = layout.problem(netlist, placement, ("VDD", "VSS"))
+    problem.fixed.append(route.Fixed("VSS", "Metal1", (0, rules.GATE_ROW - 100, 1440, rules.GATE_ROW + 100)))
+    log = Log()
+    assert route.route(problem, log=log, cell="inv") is None
+    assert log[-1].status == "INFEASIBLE" and "no room for a poly contact" in log[-1].case
