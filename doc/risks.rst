@@ -37,7 +37,7 @@ The plan names open questions that are settled by the first part of the work tha
      - Not met yet.
    * - CI time on 2 cores
      - every part
-     - Met for the first cells, see 2.2. The rehearsal is run again at each step of the plan.
+     - Met for the first cells and the solver, see 2.2. The rehearsal is run again at each step of the plan.
 
 2 Outcomes
 ==========
@@ -52,14 +52,15 @@ The extracted netlist holds no capacitance between the NWell and the substrate, 
 2.2 CI time on 2 cores
 ----------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 81.7 s for the first cells, against the limit of 60 minutes. The stages took the wall times below in that run.
+``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 199.6 s after the cells were first placed and routed by the solver, against the limit of 60 minutes. The first cells alone had taken 81.7 s. The stages took the wall times below in the later run.
 
-=================================  ==========
-Stage                              Wall (s)
-=================================  ==========
-validate                           4.0
-Python environment                 13.3
-unit tests, one kit deck call      29.1
-library                            0.4
-signoff run                        34.6
-=================================  ==========
+=====================================================  ==========
+Stage                                                  Wall (s)
+=====================================================  ==========
+validate                                               4.0
+Python environment                                     34.5
+unit tests, one kit deck call, the listed solver miss  91.7
+library                                                2.7
+check-layout                                           0.4
+signoff run, with both planted faults                  66.3
+=====================================================  ==========

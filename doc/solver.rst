@@ -7,7 +7,7 @@ bulksense cell solver
 
 Every cell of the library is drawn from its hand-written CDL (cells/NAME.cdl) and the port list of its recipe. Two CP-SAT models do the work: a placement puts each transistor and tie into a column of its row, and a routing joins the terminals with Metal1, Metal2 and Via1 on a grid. The shapes are written to build/gds, and ``make check-layout`` reads them back with code that does not import the solver before signoff sees them.
 
-The width is searched upward in whole sites from a lower bound. At each width both grid phases are tried, and for each phase the placement and then the routing. The first width at which both are solved is the cell's width. A width is left behind only on a proof: the placement or the routing answered INFEASIBLE.
+The width is searched upward in whole sites from a lower bound. At each width both grid phases are tried, and for each phase the placement and then the routing. The first width at which both are solved is the cell's width. A width is left behind only on a proof: the placement or the routing answered INFEASIBLE, or a count showed before any model that no answer exists (too few tracks, an object with no column inside the sides, a terminal that no element can reach). Such counts are logged as INFEASIBLE with their reason and no variables.
 
 2 Grid
 ======
@@ -83,11 +83,11 @@ LU.a and LU.b are not judged for bl_inv_1, which is named tapless in the Makefil
 7 Results
 =========
 
-The cells of the library as solved are given below. The figures come from the build log of the CI run recorded in the closing note of this part.
+The cells of the library as solved are given below, from the build log of the two-core CI rehearsal recorded in doc/risks.rst, section 2.2. Work is in units of CP-SAT's deterministic time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 56
+   :widths: 14 14 16 56
 
    * - Cell
      - Width
@@ -96,16 +96,18 @@ The cells of the library as solved are given below. The figures come from the bu
    * - bl_inv_1
      - 1.44 um (3 sites)
      - sg13g2_inv_1, 1.44 um
-     - placement OPTIMAL at the lower bound (25 variables); routing OPTIMAL free (929 variables, 2458 constraints), INFEASIBLE at 0, 1, 2 and 4 wires and vias, OPTIMAL at 8
+     - placement OPTIMAL at the lower bound (25 variables, 28 constraints, no conflict); routing OPTIMAL free (929 variables, 2458 constraints, work 0.015, 3 conflicts), INFEASIBLE at 0, 1, 2 and 4 wires and vias, OPTIMAL at 8 (work 0.014, 46 conflicts)
    * - bl_tapmon
      - 0.96 um (2 sites)
      - none
-     - placement OPTIMAL at 0.96 um after 0.48 um left no track for a tie; routing OPTIMAL free with two vias (154 variables), INFEASIBLE at 0 and 1
+     - 0.48 um proven too narrow by count (no column keeps a tie's Activ off the sides); placement OPTIMAL at 0.96 um (8 variables); routing OPTIMAL free with two vias (154 variables, 351 constraints, work 0.004), INFEASIBLE at 0 and 1
+
+The library stage (both cells, GDS, LEF and Verilog) took 2.65 s of wall time in that run, and check-layout 0.38 s.
 
 8 Limits
 ========
 
-The solver closes on the cells of this library so far. Larger netlists do not close yet. The two cases below were run on this machine, and the first is a unit test that stays in as a listed miss.
+The solver closes on the cells of this library so far. Larger netlists do not close yet. The cases below were run on this machine from tests/cases.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +115,9 @@ The solver closes on the cells of this library so far. Larger netlists do not cl
 
    * - Netlist
      - Outcome
-   * - dice_ff_52 (tests/cases, 52 devices)
-     - The lower bound is 73 tracks (52 sites). At 52 to 55 sites the placement answers neither OPTIMAL nor INFEASIBLE within half the limit, and at 56 sites it finds a placement in 0.3 units. The width search therefore stops at the first width. The flip-flop is to be solved in slices (each DICE latch, then clock, reset and outputs), each small enough that its narrowest widths are proven infeasible.
-   * - dice_latch_16 (tests/cases, one latch slice of 16 devices)
-     - The placement closes at every width tried (proven infeasible below 19 sites in 2 units at most). A search for a tighter span sum did not close at 64 tracks, which is why the span bound is a fixed loose one. The routing of the slice is the open question for the slices: see the closing note of this part.
+   * - dice_ff_52 (52 devices)
+     - The lower bound is 73 tracks (52 sites). At 52 to 55 sites the placement answered neither OPTIMAL nor INFEASIBLE within 20 units, and at 56 sites it found a placement in 0.3 units. The width search therefore stops at its first width. tests/test_solver_size.py keeps the case as a listed miss under half the limit.
+   * - dice_latch_16 (one DICE latch slice, 16 devices)
+     - The placement closes: 8.64 um is proven too narrow in 2.3 units at most, and 9.12 um is placed in 0.02 units (a unit test holds this). The routing at 9.12 um did not close within 50 units (21541 variables, 51074 constraints), and at 14.4 um it was proven INFEASIBLE in 198 units (21997 variables). A search for a tighter span sum also failed to close at 64 tracks, which is why the span bound is a fixed loose one.
+
+The routing of a packed row pair fails for a reason of the grid. Contact strips cover the full height of every diffusion column, so the rows inside the diffusion and the rows next to the rails are blocked for horizontal Metal1, and the gate row is filled with the poly contacts. Every net then crosses on Metal2, whose 0.41 um pitch leaves only every second row. The flip-flop slices need shorter contact strips, or free columns left in the placement, before their routing can close.

@@ -50,3 +50,29 @@ def test_model_closes_in_half_the_limit(name, cases, request):
         pytest.xfail(f"listed miss: {KNOWN_MISSES[name]} ({problem})")
     assert problem is None, problem
     assert all(stats.work <= LIMIT / 2 for stats in solution.stats)
+
+
+def test_latch_slice_placement_closes(cases, request):
+    from bulksense import rules
+    from bulksense.solver import grid as G
+    from bulksense.solver import netlist as N
+    from bulksense.solver.generate import least_sites
+    from bulksense.solver.place import place, tracks_needed
+    from bulksense.solver.policy import Log
+
+    ports = "m1 m2 m3 m4 dt db clkb_a clkb_b rst_a rst_b RESET_B VDD VSS".split()
+    netlist = N.read(cases / "dice_latch_16.cdl", "dice_latch_16", ports)
+    echo = echo_to(request)
+    echo("")
+    log = Log(echo)
+    placement = None
+    sites = least_sites(tracks_needed(netlist))
+    while placement is None and sites < 40:
+        for phase in (0, 1):
+            grid = G.make_grid(sites * rules.SITE_WIDTH, phase, island=False)
+            placement = place(netlist, grid, ("VDD", "VSS"), log=log, limits={"limit": LIMIT / 2})
+            if placement is not None:
+                break
+        sites += 1
+    assert placement is not None
+    assert all(stats.work <= LIMIT / 2 for stats in log)

@@ -8,7 +8,7 @@ from bulksense import rules
 from bulksense.solver import grid as G
 from bulksense.solver import layout, netlist as N
 from bulksense.solver.place import place, tracks_needed
-from bulksense.solver.policy import Log
+from bulksense.solver.policy import LIMIT, Log, proven
 from bulksense.solver.route import route
 
 # sites tried above the least width before the search gives up
@@ -50,6 +50,8 @@ def generate(recipe, limits=None, echo=None):
         for phase in (0, 1):
             grid = G.make_grid(width, phase, recipe.island)
             if len(grid.xs) < needed:
+                proven(stats, recipe.name, "place", grid.name,
+                       f"{len(grid.xs)} tracks, {needed} needed", limits.get("limit", LIMIT))
                 continue
             placement = place(netlist, grid, fixed_nets=pinned, log=stats, limits=limits)
             if placement is None:

@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 
 from bulksense import rules
 from bulksense.solver import grid as G
-from bulksense.solver.policy import solve
+from bulksense.solver.policy import LIMIT, proven, solve
 
 ROWS = ("N", "P")
 
@@ -297,11 +297,13 @@ def place(netlist, grid, fixed_nets=(), log=None, limits=None):
     """A placement on the grid, or None when it is proven too narrow."""
     extra = limits or {}
     for parity in (0, 1):
+        label = f"{grid.name}, parity {parity}"
         built = build(netlist, grid, fixed_nets, parity)
         if built is None:
+            proven(log, netlist.cell, "place", label, "an object has no column inside the sides",
+                   extra.get("limit", LIMIT))
             continue
         model, at, flip, _spans, tracks = built
-        label = f"{grid.name}, parity {parity}"
         solver, stats = solve(model, netlist.cell, "place", label, log=log, fixed_search=True, **extra)
         if stats.status != "OPTIMAL":
             continue

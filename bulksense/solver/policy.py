@@ -49,6 +49,14 @@ class Log(list):
             self.echo(stats.line())
 
 
+def proven(log, cell, stage, case, reason, limit=LIMIT):
+    """Record an INFEASIBLE answer found by counting, before any model."""
+    stats = Stats(cell, stage, f"{case} ({reason})", "INFEASIBLE", 0, 0, 0.0, 0, limit)
+    if log is not None:
+        log.append(stats)
+    return stats
+
+
 def model_size(model):
     proto = model.Proto()
     return len(proto.variables), len(proto.constraints)

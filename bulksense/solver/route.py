@@ -10,7 +10,7 @@ from ortools.sat.python import cp_model
 
 from bulksense import rules
 from bulksense.solver import grid as G
-from bulksense.solver.policy import LIMIT, Stats, solve
+from bulksense.solver.policy import LIMIT, proven, solve
 
 # tracks a net may stray beyond the columns of its terminals
 WINDOW = 2
@@ -627,9 +627,7 @@ def route(problem, log=None, limits=None, cell=""):
             model, use, cost = build(problem, found, rules_found, bound)
         except RouteError as error:
             # a terminal with no element that can reach it is a proof too
-            if log is not None:
-                log.append(Stats(cell, "route", f"{label} ({error})", "INFEASIBLE",
-                                 0, 0, 0.0, 0, extra.get("limit", LIMIT)))
+            proven(log, cell, "route", label, str(error), extra.get("limit", LIMIT))
             return None
         solver, stats = solve(model, cell, "route", label, log=log, **extra)
         if stats.status != "OPTIMAL":
