@@ -52,15 +52,15 @@ The extracted netlist holds no capacitance between the NWell and the substrate, 
 2.2 CI time on 2 cores
 ----------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 199.6 s after the cells were first placed and routed by the solver, against the limit of 60 minutes. The first cells alone had taken 81.7 s. The stages took the wall times below in the later run.
+``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 200.6 s after the cells were first placed and routed by the solver (commit 9a2c491), against the limit of 60 minutes. The first cells alone had taken 81.7 s. The stages took the wall times below in the later run.
 
 =====================================================  ==========
 Stage                                                  Wall (s)
 =====================================================  ==========
-validate                                               4.0
-Python environment                                     34.5
-unit tests, one kit deck call, the listed solver miss  91.7
-library                                                2.7
+validate                                               4.2
+Python environment                                     36.0
+unit tests, one kit deck call, the listed solver miss  93.1
+library                                                2.2
 check-layout                                           0.4
-signoff run, with both planted faults                  66.3
+signoff run, with both planted faults                  64.7
 =====================================================  ==========

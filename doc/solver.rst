@@ -102,7 +102,7 @@ The cells of the library as solved are given below, from the build log of the tw
      - none
      - 0.48 um proven too narrow by count (no column keeps a tie's Activ off the sides); placement OPTIMAL at 0.96 um (8 variables); routing OPTIMAL free with two vias (154 variables, 351 constraints, work 0.004), INFEASIBLE at 0 and 1
 
-The library stage (both cells, GDS, LEF and Verilog) took 2.65 s of wall time in that run, and check-layout 0.38 s.
+The library stage (both cells, GDS, LEF and Verilog) took 2.2 s of wall time in that run, and check-layout 0.4 s.
 
 8 Limits
 ========
