@@ -230,6 +230,12 @@ def test_tapless_cell_skips_latch_up(tmp_path, capsys):
     assert out.splitlines()[-1] == "check-layout: 1 cells, 0 violations"
 
 
+def test_tapless_name_of_no_cell_is_not_judged(tmp_path, capsys):
+    path = write_cell(tmp_path, "LONE", [("Activ", (0, 0, 400, 400))])
+    assert checker.main(["--tapless", "OTHER", "--tapless", "LONE", str(path)]) == checker.EXIT_UNJUDGED
+    assert "--tapless OTHER names no checked cell" in capsys.readouterr().err
+
+
 # -----------------------------------------------------------------------------
 # Library cells
 # -----------------------------------------------------------------------------
