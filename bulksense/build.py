@@ -8,6 +8,8 @@ import time
 
 from bulksense.cells import RECIPES
 from bulksense.solver.generate import GenerateError
+from bulksense.solver.grid import GridError
+from bulksense.solver.layout import LayoutError
 from bulksense.solver.netlist import NetlistError
 from bulksense.solver.policy import SolveError
 from bulksense.writers import gds, lef, verilog
@@ -35,7 +37,7 @@ def main(argv=None):
         recipe = RECIPES[name]
         try:
             solution = recipe.solve(limits)
-        except (SolveError, GenerateError, NetlistError) as error:
+        except (SolveError, GenerateError, NetlistError, GridError, LayoutError) as error:
             print(f"build: {error}", file=sys.stderr)
             return 1
         for stats in solution.stats:

@@ -271,3 +271,16 @@ def test_unreachable_terminal_is_a_proof(tmp_path):
     log = Log()
     assert route.route(problem, log=log, cell="inv") is None
     assert log[-1].status == "INFEASIBLE" and "no room for a poly contact" in log[-1].case
+
+
+def test_finger_too_wide_fails_the_build(tmp_path, capsys, monkeypatch):
+    recipe = copy.deepcopy(RECIPES["bl_inv_1"])
+    text = (recipe.schematic_path.read_text()
+            .replace("w=740.00n", f"w={rules.NMOS_HIGHEST - rules.NMOS_LOWEST + 5}n"))
+    recipe.schematic = str(tmp_path / "bl_inv_1.cdl")
+    (tmp_path / "bl_inv_1.cdl").write_text(text)
+    monkeypatch.setitem(build.RECIPES, "bl_inv_1", recipe)
+    status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"),
+                         "--verilog", str(tmp_path / "v"), "bl_inv_1"])
+    assert status == 1
+    assert "NMOS finger of 965 nm does not fit" in capsys.readouterr().err

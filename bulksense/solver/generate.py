@@ -26,7 +26,6 @@ class Solution:
     pins:   list
     labels: list
     stats:  list
-    grid:   object
 
 
 def least_sites(needed):
@@ -62,6 +61,6 @@ def generate(recipe, limits=None, echo=None):
                 continue
             boxes, pins = layout.routed_shapes(routing)
             return Solution(width, drawn.boxes + boxes, pins,
-                            layout.inner_labels(netlist, drawn), stats, grid)
+                            layout.inner_labels(netlist, drawn), stats)
     raise GenerateError(f"{recipe.name}: no placement and routing from {first} to "
                         f"{first + MAX_EXTRA_SITES} sites")

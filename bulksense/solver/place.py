@@ -19,7 +19,6 @@ class Slot:
     row:   str
     start: int
     flip:  bool
-    span:  int
 
 
 @dataclass(frozen=True)
@@ -311,6 +310,6 @@ def place(netlist, grid, fixed_nets=(), log=None, limits=None):
         for obj in netlist.objects:
             boundary = next(b for b, literal in at[obj.name].items() if solver.Value(literal))
             slots[obj.name] = Slot(obj.name, obj.row, tracks[boundary],
-                                   bool(solver.Value(flip[obj.name])), span_of(obj))
+                                   bool(solver.Value(flip[obj.name])))
         return Placement(grid, slots)
     return None

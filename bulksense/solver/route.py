@@ -332,16 +332,20 @@ def conflicts(found, fixed):
 # Model
 # -----------------------------------------------------------------------------
 
-def windows(problem):
-    count = len(problem.grid.xs)
+def column_spans(problem):
+    """Least and greatest column of each net's terminals."""
     spans = {}
     for group in problem.groups:
-        if not group.columns:
-            continue
-        low, high = spans.get(group.net, (group.columns[0], group.columns[0]))
-        spans[group.net] = (min(low, *group.columns), max(high, *group.columns))
+        for column in group.columns:
+            low, high = spans.get(group.net, (column, column))
+            spans[group.net] = (min(low, column), max(high, column))
+    return spans
+
+
+def windows(problem):
+    count = len(problem.grid.xs)
     return {net: (max(0, low - WINDOW), min(count - 1, high + WINDOW))
-            for net, (low, high) in spans.items()}
+            for net, (low, high) in column_spans(problem).items()}
 
 
 def columns_of(element):
@@ -605,12 +609,7 @@ def build(problem, found, rules_found, bound=None):
 
 def lower_bound(problem):
     """Tracks each net must cross, summed over the nets."""
-    spans = {}
-    for group in problem.groups:
-        for column in group.columns:
-            low, high = spans.get(group.net, (column, column))
-            spans[group.net] = (min(low, column), max(high, column))
-    return sum(high - low for low, high in spans.values())
+    return sum(high - low for low, high in column_spans(problem).values())
 
 
 def route(problem, log=None, limits=None, cell=""):
