@@ -109,6 +109,22 @@ def environment(pdk_root):
     return env
 
 
+def batch(deck, folder, env, ngspice="ngspice"):
+    """Run one deck in batch mode; returns the log text and the problem that voids it, if any."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        status = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=env,
+                                stdout=stream, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        return text, f"ngspice exit {status}, see {log}"
+    found = ERROR_LINE.search(text)
+    if found:
+        line = text[found.start():text.find("\n", found.start())].strip()
+        return text, f"ngspice says {line!r}, see {log}"
+    return text, None
+
+
 def prepare(plans, spiceinit):
     folders = {job.folder for plan in plans for job in plan.jobs}
     for folder in folders:
