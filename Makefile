@@ -9,7 +9,7 @@ CELLS   := bl_inv_1 bl_tapmon
 SHEETS  := bl_inv_1
 LIB_TT  := bulksense_tt_1p20V_25C.lib
 LIB_SS  := bulksense_ss_1p08V_125C.lib
-CONFIGS := signoff/bulksense.toml
+CONFIGS := signoff/bulksense.toml signoff/strike_chains.toml
 LIMITS  := $(wildcard signoff/*.limits.toml)
 STAGE    = /usr/bin/time -f "stage $@: wall %e s, cpu %U s user + %S s system"
 
@@ -81,8 +81,10 @@ validate:
 test: library
 	$(STAGE) bash -c '$(PYTHON) -m pytest -q tests && bash benches/review/test_run.sh'
 
+# the strike structures are judged on their schematics until they are drawn
 signoff: library
 	$(STAGE) signoff run signoff/bulksense.toml
+	$(STAGE) signoff run signoff/strike_chains.toml
 
 pending:
 	@echo "---- signoff/pending ----"
