@@ -5,7 +5,7 @@ bulksense design review
 1 Basis
 =======
 
-The plan of the library (the architecture) has been checked against the specification twice. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
+The plan of the library (the architecture) has been checked against the specification three times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
 
 The library is built in the order of the architecture, section 11. The parts named in the tables below are listed here.
 
@@ -27,7 +27,7 @@ The library is built in the order of the architecture, section 11. The parts nam
      - built for combinational cells with one output; constraint tables of sequential cells not built
    * - 4
      - the sensor and its benches
-     - not built
+     - built in schematic (bl_pbbics, bl_wellcap, the ten-inverter chain and the fifty-inverter bank); the 50 ps row misses one strike at ss
    * - 5
      - the first routed block
      - not built
@@ -64,7 +64,7 @@ The findings of the first review are given below with the project's fix and the 
      - An analog configuration with only tt and ss is refused by ``signoff validate``, which needs a typical corner and two extremes. The strike structures could not have been signed off at all.
      - blocks
      - The strike structures carry tt, ss and ff from their first version. Rows that the specification names at typical and slow carry corners tt and ss with that reason.
-     - ``signoff validate`` on every configuration and limits file, the first stage of CI, which comes with the first part and covers both locked limits files. The strike configuration itself is validated with the sensor and its benches and has not been run.
+     - ``signoff validate`` on every configuration and limits file, the first stage of CI. signoff/strike_chains.toml carries tt, ss and ff and is validated and run whole in CI (bulksense sensor study, section 5).
    * - R2
      - The tapmon fault pointed at a detection row over both profiles. That row already fails on the clean design (50 ps pulses at ss), so the fault could not turn a pass into a fail.
      - blocks
@@ -99,7 +99,7 @@ The findings of the first review are given below with the project's fix and the 
      - The kit's Magic extraction rules carry no NWell-to-substrate capacitance, so sensitivity thresholds come out optimistic by about 10 to 40% on the ten-inverter chain.
      - degrades (main figure)
      - The drawn NWell area and perimeter of each island become a stated junction element on BULK, with low and high values and their source, and the worse result is reported. The hand calculation is Q = (C_W + C_F)(VDD - V_trip).
-     - A unit test of the area measurement on a drawn rectangle, and a bench comparing the well's step under a fixed charge with Q / C. Belongs to the sensor and its benches, not run yet.
+     - tests/test_wellcap.py measures the merged NWell of drawn rectangles. Every strike bench carries the junction as a stated element with its low and high values, and the sensitivity is found with both (bulksense sensor study, sections 2.2 and 5.2). The well's drop under the sensitivity charge is compared with Q / C by hand in section 7 of that study. The drawn islands' own outline waits for the drawn structures (todo:study:well_junction).
    * - R9
      - DICE pair members placed in different rows of the double-height cell sit 0.7 to 1.2 um apart in one NWell band, and a span objective pulls them into one column.
      - degrades (hardening)
@@ -114,12 +114,12 @@ The findings of the first review are given below with the project's fix and the 
      - The false-flag row had no structure that makes its pattern, because chains cancel their own well currents. Ten parallel inverters falling together put about 3.7 fC into the well within 35 ps (the design review of the architecture, section 2), so fifty come close to the 50 ps detection charge.
      - degrades
      - Banks of 10, 30 and 50 parallel inverters in islands, judged at all three corners. A strike on a bank must still raise FLAG_OUT.
-     - The bank bench, with one figure compared with N times 0.38 fC over the summed well capacitance. Belongs to the sensor and its benches, not run yet.
+     - The fifty-inverter bank at tt, ss and ff at both rates, and its strike row bank50_strike_seen (bulksense sensor study, section 5.3). Its droop at tt is compared by hand with fifty outputs' charge over the summed well capacitance in section 7 of that study. The banks of 10 and 30 inverters are not built (todo:study:normal_banks).
 
 3 Second review
 ===============
 
-The cases of the second review are given below with the outcome of working each against the plan. None is fixed yet, because each falls in a part that is not built. The rule that each sets for its part is given in the fix column and stands on the pending list.
+The cases of the second review are given below with the outcome of working each against the plan. S2, S4 and S6 fall in the sensor and its benches, which are built in schematic, and their state is given. The others fall in parts not built yet, and the rule that each sets for its part is given in the fix column and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +141,8 @@ The cases of the second review are given below with the outcome of working each 
      - The 50 mV droop of a fifty-inverter bank needs about 8 fF of well per inverter. With that well, a 50 ps strike at the SET threshold moves FLAG_B too little to trip the plan's latch.
      - yes
      - blocks (sensor)
-     - None yet, the sensor is not built. Rule for it: no sensor layout until one schematic sizing meets bank50_well_droop, bank50_false_flags and chain10_unflagged_sets_p50 together at their corners. Added well capacitance with a sensing stage that trips at a drop of about 0.15 V is one way.
-     - The bank and chain benches of one sizing in schematic runs, then on the extracted structures. Belongs to the sensor and its benches, not run yet.
+     - Well capacitance in bl_wellcap, and a sensing stage ahead of the latch (bulksense sensor study, sections 1 and 2). The droop and false-flag rows are met at every corner on the schematic. The 50 ps row misses one strike at ss (the last inverter at its SET threshold), so the rule stands: the sizing is drawn as it is, and the row stays on the pending list with three recorded attempts (section 8 of that study).
+     - The chain and bank benches of signoff/strike_chains.toml on the schematic, in CI. The extracted structures belong to the drawn strike structures.
    * - S3
      - The island's P+ ties reach VSS only through the substrate, and neither LVS nor LU.b can tell. Beside a VSS rail shared by two stacked islands, the nearest tie that metal joins to VSS is a row pair or more away.
      - yes
@@ -153,8 +153,8 @@ The cases of the second review are given below with the outcome of working each 
      - The reset row reads FLAG_OUT only while RESET_N is low. A reset device that lifts FLAG_B part way against M7 clears FLAG_OUT but not the latch, and FLAG_OUT returns when RESET_N rises.
      - yes
      - degrades (reset)
-     - None yet, the sensor is not built. Rule for its bench: RESET_N is released after 1 ns, and chain10_reset_clear gets no value if FLAG_OUT rises again before the end of the run or if a second strike after the release is not flagged.
-     - The reset bench of the ten-inverter chain at all three corners. Belongs to the sensor and its benches, not run yet.
+     - The reset bench releases RESET_N after 1 ns and prints no value if FLAG_OUT rises again before a second strike 4 ns later or if that strike is not flagged within 10 ns. The case was met in the second sizing of the sensor, where M5 alone could not clear FLAG within the 1 ns and the latch set itself again on release. RST now clears FLAG through M28 (bulksense sensor study, section 8).
+     - Row chain10_reset_clear at tt, ss and ff, in CI.
    * - S5
      - The upset bench keeps D at the stored value, so a strike that opens write devices rewrites that same value. A clock net that writes several nodes can ship with a count of 0.
      - yes
@@ -165,8 +165,8 @@ The cases of the second review are given below with the outcome of working each 
      - The detection rows do not say which inverter is struck. A strike near the chain's input needs more current for an SET than a strike on the last inverter, while the sensor's threshold hardly moves, so an SET from the last inverter can go unflagged.
      - yes
      - degrades (main figure)
-     - None yet, the benches are not built. Rule for them: the SET threshold and the misses are found for every off PMOS of the chain at both input levels, the least threshold is reported, and each row counts its misses over all positions.
-     - The ten-inverter detection rows belong to the sensor and its benches, and the thirty- and fifty-inverter chains to the full strike study. Not run yet.
+     - The chain bench strikes every off PMOS at both input levels, finds each position's SET threshold, counts the misses over all positions and reports the least threshold. The last inverter is the weakest position at tt and ss for both profiles.
+     - Rows chain10_unflagged_sets_dexp and chain10_unflagged_sets_p50 on the schematic, in CI. The thirty- and fifty-inverter chains belong to the full strike study, not run yet.
 
 4 Working of the second review
 ==============================
@@ -220,3 +220,44 @@ With CLK stopped low the master is transparent and follows D, and the slave hold
 ---------------------------------------
 
 The architecture, section 7.1, strikes the drain of a PMOS that is off without saying which one, and defines one SET threshold per chain at its output. A pulse struck near the input must survive up to nine more stages, which narrow a short pulse, so its threshold lies above that of a strike on the last inverter, which has only to take the output across VDD / 2. The sensor sees the charge in the common well wherever it enters. With the tt figures of section 3.3 for 50 ps (433 uA for the sensor with the halved well, 438 uA for the SET), any fall of the last-stage threshold by more than about 1% gives an unflagged SET. With the full well the sensor already needs 444 uA or more at tt. For one input level only every second inverter has its PMOS off, so both levels are needed to reach every position. The case holds.
+
+5 Review of the sensing window
+==============================
+
+The findings on the sensor's sensing window are given below with the project's fix and the test or run that covers each. The runs named are those of the bulksense sensor study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The exploratory comparator's trip spread over mismatch (46 mV at tt) leaves no room between the 50 mV droop and a strike drop of 70 to 100 mV at ss, and it flagged at rest on 42 of 200 samples.
+     - blocks
+     - A sensing stage with larger compared devices and a trip that moves 12.7 mV over the corners; its spread is 4.07 mV at tt. The rule of the corner spread plus six spreads within the window is not met (37 mV against about 15 mV at ss), so the ss trip stands just above the ss droop and the tt trip 3.9 spreads above the tt droop.
+     - Rows bank50_mismatch_false_flags and chain10_mismatch_unflagged over ten fixed-seed samples at tt, both met, and the stretch row pbbics_trip_spread (4.07 mV against 2 mV, listed on the pending list), sensor study sections 5.3 and 6.
+   * - W2
+     - A smaller well capacitor per inverter gave 58 mV of bank droop at ss, and ss is the worst droop corner.
+     - blocks
+     - The capacitor is sized at ss, 23.94 fF per bl_wellcap for two inverters against 21.6 fF needed.
+     - bank50_well_droop on the schematic: 27.09, 30.48 and 24.18 mV at tt, ss and ff. The extracted structure belongs to the drawn strike structures.
+   * - W3
+     - The capacitance fits neither bl_fill_1 nor bl_tapmon, so the droop row fails as planned.
+     - blocks
+     - bl_wellcap (four sites, NMOS and PMOS capacitors from VNW to VSS, once per two inverters), chosen over a MIM capacitor by island area and routing, sensor study section 2.1.
+     - The structures of signoff/strike_chains.toml hold bl_wellcap from its CDL. Its drawing and signoff's drawn checks belong to the next part (todo:cell:bl_wellcap). The island overhead figure belongs to the area study (todo:study:island_area).
+   * - W4
+     - The strike drop falls as one over the island size while the droop does not, so a large island is blind to 50 ps strikes at ss.
+     - degrades
+     - The largest island per sensor is a rule of the library: 6 bl_inv_1 at ss with this sizing.
+     - The island_size bench (stretch row island_size_largest, 6 against the 10 of the chain), sensor study section 5.3. The thirty- and fifty-inverter chains belong to the full strike study.
+   * - W5
+     - The order put the strike structures before the DICE flip-flop and the shift register.
+     - process
+     - The DICE flip-flop and the shift register come before the drawn strike structures.
+     - The order of the parts in section 1.
+

@@ -31,7 +31,7 @@ The plan names open questions that are settled by the first part of the work tha
      - Not met yet.
    * - Detection of 50 ps pulses at ss, with the well capacitance added
      - the sensor and its benches
-     - Not met yet. The second review's case S2 reports a conflict with the 50 mV droop row.
+     - Partly met. With bl_wellcap and a sensing stage ahead of the latch, the schematic meets the droop and false-flag rows at every corner and flags every 50 ps strike on the ten-inverter chain but one, the last inverter at its SET threshold at ss. The largest island per sensor is 6 inverters at ss, and the sensor draws 6.07 uA at tt (bulksense sensor study, sections 5 and 8).
    * - A Liberty model for a cell whose set input is a current
      - the sensor and its benches
      - Not met yet.
