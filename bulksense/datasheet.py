@@ -16,6 +16,7 @@ from bulksense.kit import KitError
 from bulksense.liberty import reader
 from bulksense.liberty.model import DELAY_TABLES, POWER_TABLES
 from bulksense.liberty.reader import LibertyError
+from bulksense.study.island import LARGEST_ISLAND, PER_WELLCAP
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -330,7 +331,7 @@ class Sheet:
                         f"by {listed(tappers)}." if tappers else "The cell draws no well ties.")
         text.append(f"Its peer in the kit, with the same function and drive, is {self.peer}. "
                     f"Every figure below is given beside the peer's at the same corner.")
-        text.append(self.citation() + " Section 8 lists the sources.")
+        text.append(self.citation() + f" Section {self.sources_section} lists the sources.")
         summary = self.summary[:1].upper() + self.summary[1:]
         return [f"# {self.name}", "", f"*{summary}*", "", " ".join(text)]
 
@@ -520,14 +521,34 @@ class Sheet:
             rows.append([f"{self.peer}, {corner}", f"the kit's Liberty, {self.kit_corner(corner)}"])
         rows.append([f"{self.name}, pins, size and area", "the LEF written by `make library`"])
         rows.append([f"{self.name}, devices", "the cell's CDL netlist"])
-        return ["## 8 Sources", "",
+        return [f"## {self.sources_section} Sources", "",
                 "The figures of this datasheet are taken from the sources below.", "",
                 table_text(["Figures", "Source"], rows)]
 
+    # -------------------------------------------------------------------------
+    # 8 Island
+    # -------------------------------------------------------------------------
+
+    @property
+    def sources_section(self):
+        return 9 if self.recipe.island else 8
+
+    def island(self):
+        if not self.recipe.island:
+            return []
+        return [["## 8 Island", "",
+                 f"{self.name} stands only in islands, each watched by one bl_pbbics on its VNW. "
+                 f"An island holds at most {LARGEST_ISLAND} monitored inverters, with one "
+                 f"bl_wellcap for every {PER_WELLCAP} of them and bl_tapmon at both ends. "
+                 "Beyond that size a 50 ps strike at the SET threshold is not flagged at the slow "
+                 "corner (the island_size bench of signoff/strike_chains.toml, described in the "
+                 "bulksense sensor study, section 5.3). RESET_N of the sensor must be asserted "
+                 "once after power-up."]]
+
     def text(self):
-        parts = [[HEADER.format(name=self.name)], self.title(), self.function(), self.pins(),
-                 self.devices(), self.area(), self.timing(), self.leakage(), self.energy(),
-                 self.origins()]
+        parts = ([[HEADER.format(name=self.name)], self.title(), self.function(), self.pins(),
+                  self.devices(), self.area(), self.timing(), self.leakage(), self.energy()]
+                 + self.island() + [self.origins()])
         return "\n\n".join("\n".join(part) for part in parts) + "\n"
 
 

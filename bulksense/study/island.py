@@ -15,6 +15,11 @@ WELLCAP_WIDTH  = 1.92
 PER_WELLCAP    = 2
 TAPMONS        = 2
 
+# largest island one bl_pbbics watches: the 50 ps strike at the SET threshold of the
+# last inverter is flagged at ss up to this many bl_inv_1 (island_size bench of
+# signoff/strike_chains.toml, bulksense sensor study, section 5.3)
+LARGEST_ISLAND = 6
+
 # NWell band of an island row, um
 BAND_LOW       = 1.75
 BAND_HIGH      = 4.17

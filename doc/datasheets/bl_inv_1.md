@@ -4,7 +4,7 @@
 
 *Tapless inverter, drive 1, for monitored islands*
 
-bl_inv_1 holds 2 transistors, with its PMOS bodies on VNW and its NMOS bodies on VPW. No body is tied to a rail. The cell draws no well ties, and the wells of its island are tied by bl_tapmon. Its peer in the kit, with the same function and drive, is sg13g2_inv_1. Every figure below is given beside the peer's at the same corner. The figures of bl_inv_1 come from the characterisation run of `make library`, and the peer's from the kit's Liberty, typical corner 1.20 V 25 C and slow corner 1.08 V 125 C. Section 8 lists the sources.
+bl_inv_1 holds 2 transistors, with its PMOS bodies on VNW and its NMOS bodies on VPW. No body is tied to a rail. The cell draws no well ties, and the wells of its island are tied by bl_tapmon. Its peer in the kit, with the same function and drive, is sg13g2_inv_1. Every figure below is given beside the peer's at the same corner. The figures of bl_inv_1 come from the characterisation run of `make library`, and the peer's from the kit's Liberty, typical corner 1.20 V 25 C and slow corner 1.08 V 125 C. Section 9 lists the sources.
 
 ## 1 Function
 
@@ -77,7 +77,11 @@ The internal energy of one output rise (rise_power) and of one output fall (fall
 | A to Y | fall_power     | -0.365           | 1.75                 | -0.142           | 1.50                 |
 | A to Y | rise plus fall | 3.57             | 3.46                 | 3.05             | 2.97                 |
 
-## 8 Sources
+## 8 Island
+
+bl_inv_1 stands only in islands, each watched by one bl_pbbics on its VNW. An island holds at most 6 monitored inverters, with one bl_wellcap for every 2 of them and bl_tapmon at both ends. Beyond that size a 50 ps strike at the SET threshold is not flagged at the slow corner (the island_size bench of signoff/strike_chains.toml, described in the bulksense sensor study, section 5.3). RESET_N of the sensor must be asserted once after power-up.
+
+## 9 Sources
 
 The figures of this datasheet are taken from the sources below.
 
