@@ -79,9 +79,6 @@ def body(corner, level, junction_ff, strike=None, schedule=(), structure=STRUCTU
     return lines
 
 
-VECTORS = ["v(xdut.a10)", "v(flag_out)", "v(bulk)", "v(reset_n)"]
-
-
 class Chain:
     def __init__(self, runner, junctions, length=LENGTH, structure=STRUCTURE):
         self.runner = runner
