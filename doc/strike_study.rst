@@ -414,7 +414,7 @@ The sensing stage's trip is the BULK drop at which N2 falls through VDD/2 with t
      -
      -
 
-The static current is four orders of magnitude above the kit flip-flop's leakage. Nearly all of it is the tail current of the sensing stage (M17, gate at VDD), which also sets how fast the stage acts. The starved second stage adds about 0.3 uA.
+The static current is four orders of magnitude above the kit flip-flop's leakage. An operating point of the schematic at tt (ngspice with the kit's tt models, BULK on a 150 fF capacitor) splits its 6.07 uA into 5.18 uA in the tail of the sensing stage (M17, gate at VDD), which also sets how fast the stage acts, and 0.89 uA in the starved second stage (M24).
 
 The island-size run (island_size, at ss) struck chains of 2 to 10 inverters on their last inverter with the 50 ps pulse at its SET threshold (173.3 uA for every length, since the last stage is loaded alike). Chains of 2, 4 and 6 inverters were flagged and chains of 8 and 10 were not. The largest island per sensor is therefore 6 bl_inv_1 (with their 3 bl_wellcap), and this is a rule of the library until a sensor with a wider window replaces it. It is stated in section 8 of the bl_inv_1 datasheet, from the constant LARGEST_ISLAND of bulksense.study.island. The ten-inverter chain of the specification is larger than that, which is the miss of 5.1.
 
