@@ -89,7 +89,7 @@ The findings of the first review are given below with the project's fix and the 
      - Characterisation alone needed about 96 core-minutes and the studies had no stage, so CI on 2 cores would take far more than 60 minutes, and on 8 cores it would approach that once the fast corner lands.
      - blocks
      - Budgets in core-minutes from measured unit costs, studies included, 240 core-minutes in all. Rule cases share one deck call, constraint tables are 4 by 4, searches are seeded and bounded by run counts, and many points share one ngspice process.
-     - Every CI stage prints its wall and CPU time, from the first part on. The rehearsal under ``taskset -c 0,1`` ran the first part's CI in 81.7 s and the CI with the first characterisation at tt and ss in 411.0 s (bulksense risks and outcomes, section 2.2). Characterising bl_inv_1 costs about 53 s of CPU for both corners (bulksense characterisation, section 6). It is run again at each step, and its time stands on the pending list whenever it is not under 60 minutes.
+     - Every CI stage prints its wall and CPU time, from the first part on. The rehearsal under ``taskset -c 0,1`` ran the first part's CI in 81.7 s, the CI with the first characterisation at tt and ss in 411.0 s, and the CI with the strike structures judged on their schematics in 1814.3 s (bulksense risks and outcomes, section 2.2). Characterising bl_inv_1 costs about 53 s of CPU for both corners (bulksense characterisation, section 6). It is run again at each step, and its time stands on the pending list whenever it is not under 60 minutes.
    * - R7
      - Optimal solves with a lexicographic objective cannot close on the flip-flop (about 52 devices and tens of thousands of routing variables) under a count limit on one worker, so the central cell would never build.
      - blocks

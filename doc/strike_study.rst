@@ -268,7 +268,7 @@ A SET is seen when the chain output crosses VDD/2 within 1.5 ns of the strike, a
 5 Results
 =========
 
-Every figure in this section comes from one whole run, ``signoff run signoff/strike_chains.toml`` on the work tree of this study (the sizing of section 1), in build/signoff/strike_chains, unless another run is named.
+Every figure in this section comes from the whole run of ``signoff run signoff/strike_chains.toml`` in CI on a clean clone at commit fe5f988 (the sizing of section 1), unless another run is named. A run of the same sizing on the work tree before that commit gave the same figures, as the seeds are fixed.
 
 5.1 Rows
 --------
@@ -480,4 +480,4 @@ What limits the 50 ps row is the sensing stage's speed at a small overdrive. At 
 9 Run cost
 ==========
 
-The whole run of section 5 took 506 s of wall time on the 8-core machine for its spec check. Its benches printed 61.4 core-minutes in all: 16.0 at tt and 16.4 at ss for the chain's detection (366 ngspice runs each), 0.6 at ff, 8.0 for the bank at three corners, 10.6 and 8.3 for the chain's and the bank's ten mismatch samples, and 1.3 for the island sizes. The exploratory run of the architecture spent about 140 core-minutes on the detection benches alone.
+In the CI run of section 5 the strike configuration took 515 s of wall time on the 8-core machine, and its benches printed 65.6 core-minutes. In the work-tree run of the same sizing, with fewer other jobs on the cores, they printed 61.4 core-minutes: 16.0 at tt and 16.4 at ss for the chain's detection (366 ngspice runs each), 0.6 at ff, 8.0 for the bank at three corners, 10.6 and 8.3 for the chain's and the bank's ten mismatch samples, and 1.3 for the island sizes. The exploratory run of the architecture spent about 140 core-minutes on the detection benches alone.
