@@ -110,19 +110,24 @@ def environment(pdk_root):
 
 
 def batch(deck, folder, env, ngspice="ngspice"):
-    """Run one deck in batch mode; returns the log text and the problem that voids it, if any."""
+    """Run one deck in batch mode; returns the log text, the problem that voids it, if any,
+    and the CPU seconds of the ngspice process."""
     log = Path(folder) / (Path(deck).stem + ".log")
+    # CPU time from the child's own usage, so that sharing the cores does not inflate it
     with open(log, "w") as stream:
-        status = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen([ngspice, "-b", str(deck)], cwd=folder, env=env,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    seconds = usage.ru_utime + usage.ru_stime
+    code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if status != 0:
-        return text, f"ngspice exit {status}, see {log}"
+    if code != 0:
+        return text, f"ngspice exit {code}, see {log}", seconds
     found = ERROR_LINE.search(text)
     if found:
         line = text[found.start():text.find("\n", found.start())].strip()
-        return text, f"ngspice says {line!r}, see {log}"
-    return text, None
+        return text, f"ngspice says {line!r}, see {log}", seconds
+    return text, None, seconds
 
 
 def prepare(plans, spiceinit):
@@ -140,20 +145,9 @@ def prepare(plans, spiceinit):
 
 
 def run_job(job, env, ngspice="ngspice"):
-    # CPU time from the child's own usage, so that sharing the cores does not inflate it
-    with open(job.log, "w") as log:
-        process = subprocess.Popen([ngspice, "-b", job.script.name], cwd=job.folder, env=env,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    job.seconds = usage.ru_utime + usage.ru_stime
-    text = job.log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise CharacteriseError(f"{job.label}: ngspice exit {process.returncode}, see {job.log}")
-    found = ERROR_LINE.search(text)
-    if found:
-        line = text[found.start():text.find("\n", found.start())].strip()
-        raise CharacteriseError(f"{job.label}: ngspice says {line!r}, see {job.log}")
+    _, problem, job.seconds = batch(job.script.name, job.folder, env, ngspice)
+    if problem:
+        raise CharacteriseError(f"{job.label}: {problem}")
     return job
 
 

@@ -5,7 +5,6 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ from pathlib import Path
 
 from bulksense import kit
 from bulksense.characterise.measure import MeasureError
-from bulksense.characterise.run import ERROR_LINE, environment
+from bulksense.characterise.run import batch, environment
 from bulksense.study import profiles, search, waves
 
 # reset held at power-up, then the island settles before any strike
@@ -129,20 +128,12 @@ class Runner:
         folder.mkdir(parents=True)
         shutil.copy(self.spiceinit, folder / ".spiceinit")
         (folder / "deck.sp").write_text(text)
-        log = folder / "deck.log"
-        with open(log, "w") as stream:
-            process = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.env,
-                                       stdout=stream, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
+        _, problem, seconds = batch("deck.sp", folder, self.env, self.ngspice)
         with self.lock:
-            self.seconds += usage.ru_utime + usage.ru_stime
+            self.seconds += seconds
             self.count += 1
-        code = os.waitstatus_to_exitcode(status)
-        if code != 0:
-            raise BenchError(f"{name}: ngspice exit {code}, see {log}")
-        found = ERROR_LINE.search(log.read_text(errors="replace"))
-        if found:
-            raise BenchError(f"{name}: ngspice reports an error, see {log}")
+        if problem:
+            raise BenchError(f"{name}: {problem}")
         return waves.read(folder / "out.txt", vectors, stop)
 
     def map(self, function, items):

@@ -317,7 +317,7 @@ def measure_in_ngspice(profile, folder, ngspice="ngspice"):
     env.update({"PDK": KIT_NAME, "OMP_NUM_THREADS": "1"})
     if output.exists():
         output.unlink()
-    _, problem = batch(deck.name, folder, env, ngspice)
+    _, problem, _ = batch(deck.name, folder, env, ngspice)
     if problem:
         raise ProfileError(f"{profile.name}: {problem}")
 

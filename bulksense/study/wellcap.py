@@ -18,6 +18,7 @@ import numpy
 from bulksense import kit as kit_files
 from bulksense import rules
 from bulksense.characterise.run import batch, environment
+from bulksense.study.island import INVERTER_WIDTH
 from bulksense.primitives.geometry import contact_count, cut_positions
 from bulksense.solver import checker
 
@@ -30,7 +31,6 @@ SIZING_CORNER        = "ss"
 # .ac point; the PSP models are quasi-static, so C = Im(I) / (2 pi f) at 1 V ac
 FREQUENCY = 1e6
 
-INVERTER_WIDTH_UM = 1.44
 ROW_HEIGHT_UM     = rules.ROW_HEIGHT / 1000.0
 
 
@@ -204,7 +204,7 @@ def run_deck(text, expected, folder, spiceinit, pdk_root, ngspice="ngspice"):
     shutil.copy(spiceinit, folder / ".spiceinit")
     deck = folder / "wellcap.sp"
     deck.write_text(text)
-    output, problem = batch(deck.name, folder, environment(pdk_root), ngspice)
+    output, problem, _ = batch(deck.name, folder, environment(pdk_root), ngspice)
     if problem:
         raise WellcapError(f"{deck}: {problem}")
     return parse_results(output, expected, str(folder / "wellcap.log"))
@@ -533,11 +533,11 @@ def study(folder, pdk_root=None, ngspice="ngspice"):
         figures[f"cell.{kind}_w_um"] = width
         figures[f"cell.{kind}_l_um"] = length
     figures["cell.row_um_per_inverter"] = per_inverter
-    figures["cell.share_of_bl_inv_1_pct"] = 100.0 * per_inverter / INVERTER_WIDTH_UM
+    figures["cell.share_of_bl_inv_1_pct"] = 100.0 * per_inverter / INVERTER_WIDTH
 
     # MIM needed per inverter at the sizing corner
     area, perimeter = mim_card(models, CORNERS[SIZING_CORNER].mim)
-    footprint = INVERTER_WIDTH_UM * ROW_HEIGHT_UM
+    footprint = INVERTER_WIDTH * ROW_HEIGHT_UM
     for count in (1, 2):
         side = mim_side(count * NEED_PER_INVERTER_FF, area, perimeter)
         plate = side + 2 * MIM_RULES["MIM.c"]
@@ -548,7 +548,7 @@ def study(folder, pdk_root=None, ngspice="ngspice"):
     plate = NEED_PER_INVERTER_FF / area
     figures["mim.large_plate_um2_per_inverter"] = plate
     figures["mim.large_plate_share_of_footprint_pct"] = 100.0 * plate / footprint
-    figures["mim.large_plate_extra_row_um_per_inverter"] = max(0.0, plate / ROW_HEIGHT_UM - INVERTER_WIDTH_UM)
+    figures["mim.large_plate_extra_row_um_per_inverter"] = max(0.0, plate / ROW_HEIGHT_UM - INVERTER_WIDTH)
     figures["mim.inverter_footprint_um2"] = footprint
     for name, value in MIM_RULES.items():
         figures[f"mim.rule.{name}"] = value
