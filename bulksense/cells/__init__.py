@@ -2,9 +2,9 @@
 # __init__.py: recipes of the library cells, in build order
 # =============================================================================
 
-from bulksense.cells import bl_inv_1, bl_tapmon
+from bulksense.cells import bl_inv_1, bl_pbbics, bl_tapmon, bl_wellcap
 
 RECIPES = {
     recipe.name: recipe
-    for recipe in (bl_inv_1.RECIPE, bl_tapmon.RECIPE)
+    for recipe in (bl_inv_1.RECIPE, bl_tapmon.RECIPE, bl_wellcap.RECIPE, bl_pbbics.RECIPE)
 }

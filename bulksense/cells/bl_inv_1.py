@@ -14,6 +14,7 @@ RECIPE = Recipe(
         Port("VNW", "INOUT", "SIGNAL"),
         Port("VPW", "INOUT", "SIGNAL"),
     ],
+    contacts={"MN0": 2, "MP0": 2},
     function="!A",
     peer="sg13g2_inv_1",
 )

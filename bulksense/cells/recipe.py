@@ -41,6 +41,8 @@ class Recipe:
     peer:     str = ""
     ties:     tuple = ()
     schematic: str = ""
+    contacts: dict = field(default_factory=dict)
+    stated_sites: int = 0
     _solution: object = field(default=None, repr=False, compare=False)
 
     # -------------------------------------------------------------------------
@@ -108,7 +110,7 @@ class Recipe:
     def body(self, plan):
         """Add the cell's devices and wires; return (pins, labels)."""
         solution = self.solution()
-        plan.boxes += solution.boxes
+        plan.boxes += solution.boxes + [shape for shape, _net in solution.routed]
         self.nwell_band(plan)
         self.kit_band(plan, "substrate tie implant")
         if any(box.layer == "GatPoly" for box in solution.boxes):

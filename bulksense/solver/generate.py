@@ -23,9 +23,15 @@ class GenerateError(RuntimeError):
 class Solution:
     width:  int
     boxes:  list
+    routed: list
     pins:   list
     labels: list
     stats:  list
+
+
+# widest finger each device row holds
+WIDEST = {"nmos": rules.NMOS_HIGHEST - rules.NMOS_LOWEST,
+          "pmos": rules.PMOS_HIGHEST - rules.PMOS_BOTTOM}
 
 
 def least_sites(needed):
@@ -36,15 +42,26 @@ def least_sites(needed):
 
 
 def generate(recipe, limits=None, echo=None):
-    """Place and route a recipe's netlist at the least width that admits both."""
-    netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, recipe.ties)
+    """Place and route a recipe's netlist at its stated width, or at the
+    least width that admits both."""
+    netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, recipe.ties,
+                     widest=WIDEST, contacts=recipe.contacts)
     pinned = ("VSS", "VDD") + (("VPW", "VNW") if recipe.island else ())
     needed = tracks_needed(netlist)
     stats = Log(echo)
     limits = limits or {}
 
     first = least_sites(needed)
-    for sites in range(first, first + MAX_EXTRA_SITES + 1):
+    widths = range(first, first + MAX_EXTRA_SITES + 1)
+    if recipe.stated_sites:
+        if recipe.stated_sites < first:
+            raise GenerateError(f"{recipe.name}: stated width of {recipe.stated_sites} sites is below "
+                                f"the proven lower bound of {first} sites ({needed} tracks needed)")
+        if first > 1:
+            proven(stats, recipe.name, "place", f"{first - 1} sites",
+                   f"lower bound: {needed} tracks needed", limits.get("limit", LIMIT))
+        widths = [recipe.stated_sites]
+    for sites in widths:
         width = sites * rules.SITE_WIDTH
         for phase in (0, 1):
             grid = G.make_grid(width, phase, recipe.island)
@@ -59,8 +76,8 @@ def generate(recipe, limits=None, echo=None):
             routing = route(problem, log=stats, limits=limits, cell=recipe.name)
             if routing is None:
                 continue
-            boxes, pins = layout.routed_shapes(routing)
-            return Solution(width, drawn.boxes + boxes, pins,
-                            layout.inner_labels(netlist, drawn), stats)
-    raise GenerateError(f"{recipe.name}: no placement and routing from {first} to "
-                        f"{first + MAX_EXTRA_SITES} sites")
+            routed, pins = layout.routed_shapes(routing)
+            return Solution(width, drawn.boxes, routed, pins,
+                            layout.inner_labels(netlist, routed), stats)
+    raise GenerateError(f"{recipe.name}: no placement and routing at "
+                        f"{', '.join(str(sites) for sites in widths)} sites")

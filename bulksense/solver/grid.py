@@ -42,9 +42,14 @@ class GridError(ValueError):
     pass
 
 
+# a contact column's Activ keeps Gat.d from every gate beside it, also where
+# the column grows a dogbone or is taller than the finger next to it
+COLUMN_CLEAR = COLUMN_HALF + nm("Gat.d")
+
+
 def finger_tracks(length):
     """Tracks between the two contact columns of one finger (always even)."""
-    needed = length + 2 * nm("Cnt.f") + CONT
+    needed = length + 2 * max(COLUMN_CLEAR, nm("Cnt.f") + CONT // 2)
     return 2 * math.ceil(needed / (2 * PITCH))
 
 
@@ -102,12 +107,14 @@ def rows(anchors, pitch=PITCH):
     return tuple(ys)
 
 
+VPW_ROW = sum(rules.VPW_TRACK) // 2
+VNW_ROW = sum(rules.VNW_TRACK) // 2
+ROWS    = rows([VPW_ROW, rules.GATE_ROW, VNW_ROW])
+
+
 def make_grid(width, phase, island=True):
-    low = rules.VPW_TRACK
-    high = rules.VNW_TRACK
-    vpw = (low[0] + low[1]) // 2
-    vnw = (high[0] + high[1]) // 2
-    ys = rows([vpw, rules.GATE_ROW, vnw])
+    vpw, vnw = VPW_ROW, VNW_ROW
+    ys = ROWS
     bulk = ((ys.index(vpw), "VPW"), (ys.index(vnw), "VNW")) if island else ()
     return Grid(width, rules.ROW_HEIGHT, phase, tracks(width, phase), ys,
                 ys.index(rules.GATE_ROW), bulk)
@@ -117,23 +124,67 @@ def make_grid(width, phase, island=True):
 # Device rows
 # -----------------------------------------------------------------------------
 
-def activ_rows(kind, width):
-    """Bottom and top of a finger's Activ in its row."""
+def row_limits(kind):
     if kind == "nmos":
-        bottom = rules.NMOS_BOTTOM
-        if bottom + width > rules.NMOS_HIGHEST:
-            bottom = rules.NMOS_HIGHEST - width
-        if bottom < rules.NMOS_LOWEST:
-            raise GridError(f"NMOS finger of {width} nm does not fit the row "
-                            f"({rules.NMOS_HIGHEST - rules.NMOS_LOWEST} nm at most)")
-        return bottom, bottom + width
+        return rules.NMOS_LOWEST, rules.NMOS_HIGHEST
     if kind == "pmos":
-        top = rules.PMOS_BOTTOM + width
-        if top > rules.PMOS_HIGHEST:
-            raise GridError(f"PMOS finger of {width} nm does not fit the row "
-                            f"({rules.PMOS_HIGHEST - rules.PMOS_BOTTOM} nm at most)")
-        return rules.PMOS_BOTTOM, top
+        return rules.PMOS_BOTTOM, rules.PMOS_HIGHEST
     raise GridError(f"no device row for {kind!r}")
+
+
+def contact_rows(ys, bottom, top):
+    """Grid rows where a contact fits inside Activ from bottom to top."""
+    return [j for j, y in enumerate(ys) if y - COLUMN_HALF >= bottom and y + COLUMN_HALF <= top]
+
+
+def activ_rows(kind, width, ys=None):
+    """Bottom and top of a finger's Activ in its row. A finger stands on
+    its row's bottom line; one that would hold no contact there is raised
+    onto the lowest contact row it can hold."""
+    lowest, highest = row_limits(kind)
+    if width > highest - lowest:
+        raise GridError(f"{kind.upper()} finger of {width} nm does not fit the row "
+                        f"({highest - lowest} nm at most)")
+    bottom = rules.NMOS_BOTTOM if kind == "nmos" else rules.PMOS_BOTTOM
+    bottom = min(bottom, highest - width)
+    if ys is None or contact_rows(ys, bottom, bottom + width) or width < 2 * COLUMN_HALF:
+        return bottom, bottom + width
+    for y in sorted(ys):
+        raised = y + COLUMN_HALF - width
+        if raised >= bottom and raised + width <= highest:
+            return raised, raised + width
+    return bottom, bottom + width
+
+
+def dogbone(kind, bottom, top, ys):
+    """Activ of a contact column too short for a contact: grown to the
+    nearest contact row that stays inside the device row."""
+    if contact_rows(ys, bottom, top):
+        return bottom, top
+    lowest, highest = row_limits(kind)
+    best = None
+    for y in ys:
+        low, high = min(bottom, y - COLUMN_HALF), max(top, y + COLUMN_HALF)
+        if low < lowest or high > highest:
+            continue
+        if best is None or high - low < best[1] - best[0]:
+            best = (low, high)
+    if best is None:
+        raise GridError(f"{kind.upper()} column from {bottom} to {top} nm has no contact row within reach")
+    return best
+
+
+# poly pad of a contact on the gate row
+GATE_PAD = CONT + 2 * nm("Cnt.d")
+NECK     = nm("Gat.a")
+
+
+def necked(kind, top, tracks):
+    """A long NMOS gate whose end cap clears the gate row's pads by Gat.b
+    stops at its end cap and reaches the gate row by a neck."""
+    if kind != "nmos" or tracks <= 2:
+        return False
+    return top + nm("Gat.c") + nm("Gat.b") <= rules.GATE_ROW - GATE_PAD // 2
 
 
 def tie_centre(kind):

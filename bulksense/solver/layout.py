@@ -5,14 +5,13 @@
 from dataclasses import dataclass
 
 from bulksense import rules
-from bulksense.primitives.geometry import Box, contact_count, cut_positions, tap_strip
+from bulksense.primitives.geometry import Box, tap_strip
 from bulksense.rules import nm
 from bulksense.solver import grid as G
-from bulksense.solver.route import Fixed, GateColumn, Group, Problem
+from bulksense.solver.place import is_necked
+from bulksense.solver.route import Column, Fixed, GateColumn, Group, Problem
 
-CONT      = nm("Cnt.a")
-CONT_GAP  = nm("Cnt.b")
-END_CAP   = nm("Gat.c")
+END_CAP = nm("Gat.c")
 
 
 class LayoutError(ValueError):
@@ -21,99 +20,102 @@ class LayoutError(ValueError):
 
 @dataclass
 class Drawn:
-    boxes:  list
-    fixed:  list
-    groups: list
-    gates:  list
-    labels: list
+    boxes:   list
+    fixed:   list
+    groups:  list
+    gates:   list
+    columns: list
 
 
 def box(layer, rect):
     return Box(layer, *rect)
 
 
-def covered_rows(grid, bottom, top):
-    half = G.M1_WIDTH // 2
-    return [j for j, y in enumerate(grid.ys) if bottom + half <= y <= top - half]
-
-
 # -----------------------------------------------------------------------------
 # Devices and ties
 # -----------------------------------------------------------------------------
 
-def device_rows(obj):
-    return G.activ_rows(obj.kind, obj.finger_width)
+def device_rows(obj, grid):
+    return G.activ_rows(obj.kind, obj.finger_width, grid.ys)
 
 
 def draw_devices(netlist, placement):
     grid = placement.grid
     xs = grid.xs
     drawn = Drawn([], [], [], [], [])
-    devices = [obj for obj in netlist.devices]
+    devices = list(netlist.devices)
 
-    # diffusion columns, shared where two devices meet
+    # device Activ, and the columns each device brings
     columns = {}
     for obj in devices:
-        bottom, top = device_rows(obj)
+        bottom, top = device_rows(obj, grid)
         cols = placement.columns(obj)
         for track, net in cols:
-            entry = columns.setdefault((obj.row, track), {"net": net, "rows": []})
+            entry = columns.setdefault((obj.row, track), {"net": net, "rows": [], "kind": obj.kind,
+                                                          "contacts": 1})
             if entry["net"] != net:
                 raise LayoutError(f"{netlist.cell}: column {track} of row {obj.row} "
                                   f"holds {entry['net']} and {net}")
             entry["rows"].append((bottom, top))
+            entry["contacts"] = max(entry["contacts"], netlist.contacts.get(obj.name, 1))
         left, right = xs[cols[0][0]], xs[cols[-1][0]]
         drawn.boxes.append(box("Activ", (left - G.COLUMN_HALF, bottom, right + G.COLUMN_HALF, top)))
 
+    # contact columns, grown to a dogbone where no contact fits
     for (row, track), entry in sorted(columns.items()):
         x = xs[track]
         bottom = min(low for low, _ in entry["rows"])
         top = max(high for _, high in entry["rows"])
+        try:
+            bottom, top = G.dogbone(entry["kind"], bottom, top, grid.ys)
+        except G.GridError as error:
+            raise LayoutError(f"{netlist.cell}: column {track} of row {row}: {error}") from None
         drawn.boxes.append(box("Activ", (x - G.COLUMN_HALF, bottom, x + G.COLUMN_HALF, top)))
-        count = contact_count(top - bottom)
-        if count < 1:
-            raise LayoutError(f"{netlist.cell}: column {track} of row {row} is too narrow for a contact")
-        ys = [bottom + y for y in cut_positions(0, top - bottom, count, CONT, CONT_GAP)]
-        for y in ys:
-            drawn.boxes.append(box("Cont", (x - CONT // 2, y, x + CONT // 2, y + CONT)))
-        strip = [x - G.M1_WIDTH // 2, ys[0] - nm("M1.c1"), x + G.M1_WIDTH // 2, ys[-1] + CONT + nm("M1.c1")]
-        rows_in = covered_rows(grid, strip[1], strip[3])
-        if not rows_in:
-            nearest = min(range(len(grid.ys)), key=lambda j: abs(grid.ys[j] - (strip[1] + strip[3]) // 2))
-            strip[1] = min(strip[1], grid.ys[nearest] - G.M1_WIDTH // 2)
-            strip[3] = max(strip[3], grid.ys[nearest] + G.M1_WIDTH // 2)
-            rows_in = [nearest]
-        nodes = tuple(("M1", track, j) for j in rows_in)
-        drawn.fixed.append(Fixed(entry["net"], "Metal1", tuple(strip), nodes))
-        drawn.boxes.append(box("Metal1", strip))
-        drawn.groups.append(Group(entry["net"], ("strip", row, track), nodes, (track,)))
+        rows_in = tuple(G.contact_rows(grid.ys, bottom, top))
+        if len(rows_in) < entry["contacts"]:
+            raise LayoutError(f"{netlist.cell}: column {track} of row {row} holds "
+                              f"{len(rows_in)} contact rows, {entry['contacts']} stated")
+        drawn.columns.append(Column(entry["net"], row, track, rows_in, entry["contacts"]))
+        drawn.groups.append(Group(entry["net"], ("col", row, track), (), (track,)))
 
-    # gates: one poly stripe per finger, joined to a contact on the gate row
+    # gates: a stripe per finger, up to the gate row or stopped with a neck
     gates = {}
-    for obj in devices:
-        bottom, top = device_rows(obj)
-        for track in placement.gates(obj):
-            gates.setdefault(track, []).append((obj, bottom, top))
     y = rules.GATE_ROW
+    for obj in devices:
+        bottom, top = device_rows(obj, grid)
+        half = obj.length // 2
+        neck = is_necked(obj)
+        for finger, track in enumerate(placement.gates(obj)):
+            x = xs[track]
+            if neck:
+                stripe = (x - half, bottom - END_CAP, x + half, top + END_CAP)
+                left = x - half
+                neck_box = (left, top, left + G.NECK, y)
+                drawn.boxes.append(box("GatPoly", neck_box))
+                drawn.fixed.append(Fixed(obj.gate, "GatPoly", neck_box))
+                reach = (left, left + G.NECK)
+                column = placement.necks(obj)[finger]
+            else:
+                if obj.row == "N":
+                    stripe = (x - half, bottom - END_CAP, x + half, max(top + END_CAP, y))
+                else:
+                    stripe = (x - half, min(bottom - END_CAP, y), x + half, top + END_CAP)
+                reach = (x - half, x + half)
+                column = track
+            drawn.boxes.append(box("GatPoly", stripe))
+            drawn.fixed.append(Fixed(obj.gate, "GatPoly", stripe))
+            gates.setdefault(column, []).append((obj.gate, reach))
+
     for track, entries in sorted(gates.items()):
-        x = xs[track]
-        nets = {obj.gate for obj, _, _ in entries}
+        nets = {net for net, _ in entries}
         if len(nets) != 1:
             raise LayoutError(f"{netlist.cell}: gate column {track} holds nets {sorted(nets)}")
         net = nets.pop()
-        length = max(obj.length for obj, _, _ in entries)
-        for obj, bottom, top in entries:
-            half = obj.length // 2
-            if obj.row == "N":
-                stripe = (x - half, bottom - END_CAP, x + half, max(top + END_CAP, y))
-            else:
-                stripe = (x - half, min(bottom - END_CAP, y), x + half, top + END_CAP)
-            drawn.boxes.append(box("GatPoly", stripe))
-            drawn.fixed.append(Fixed(net, "GatPoly", stripe))
-        drawn.gates.append(GateColumn(net, track, length))
+        left = min(low for _, (low, _high) in entries)
+        right = max(high for _, (_low, high) in entries)
+        drawn.gates.append(GateColumn(net, track, left, right))
         drawn.groups.append(Group(net, ("gate", track), (), (track,)))
 
-    return drawn
     return drawn
 
 
@@ -166,29 +168,28 @@ def problem(netlist, placement, pinned, rails=("VSS", "VDD")):
     groups = [group for group in drawn.groups if group.net in terminals]
     nets = sorted({group.net for group in drawn.groups} | set(netlist.ports))
     pins = {net for net in netlist.ports if net not in pinned}
-    return Problem(grid, nets, groups, drawn.fixed, pins, drawn.gates), drawn
+    return Problem(grid, nets, groups, drawn.fixed, pins, drawn.gates, drawn.columns), drawn
 
 
 def routed_shapes(routing):
+    """Boxes of the routing, each with its net, and the pin pads."""
     boxes, pins = [], []
-    for element, _net in routing.wires:
-        boxes += [box(layer, rect) for layer, rect in element.shapes]
-    for element, _net in routing.contacts:
-        boxes += [box(layer, rect) for layer, rect in element.shapes]
+    for element, net in routing.wires + routing.contacts:
+        boxes += [(box(layer, rect), net) for layer, rect in element.shapes]
     for element, net in routing.pins:
         pad = box(*element.shapes[0])
-        boxes.append(pad)
+        boxes.append((pad, net))
         pins.append((net, pad))
     return boxes, pins
 
 
-def inner_labels(netlist, drawn):
-    """A text label on one fixed shape of every net that is not a port."""
+def inner_labels(netlist, routed):
+    """A text label on the first Metal1 shape of every net that is not a port."""
     labels = []
     seen = set(netlist.ports)
-    for shape in drawn.fixed:
-        if shape.net in seen or shape.layer != "Metal1":
+    for shape, net in routed:
+        if net in seen or shape.layer != "Metal1":
             continue
-        seen.add(shape.net)
-        labels.append((shape.net, box(shape.layer, shape.rect)))
+        seen.add(net)
+        labels.append((net, shape))
     return labels

@@ -3,7 +3,7 @@
 # =============================================================================
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from bulksense import cdl
 
@@ -62,8 +62,9 @@ class Tie:
 class Netlist:
     cell:    str
     ports:   list
-    devices: list = field(default_factory=list)
-    ties:    list = field(default_factory=list)
+    devices:  list = field(default_factory=list)
+    ties:     list = field(default_factory=list)
+    contacts: dict = field(default_factory=dict)
 
     @property
     def objects(self):
@@ -93,8 +94,9 @@ def length_nm(text, where):
 
 
 def device(words, cell):
+    """A MOS line: an M device, or an X instance of one of the kit's models."""
     where = f"{cell}: {words[0]}"
-    if words[0][0].lower() != "m":
+    if words[0][0].lower() not in "mx":
         raise NetlistError(f"{where}: only MOS devices can be placed, not {words[0]!r}")
     if len(words) < 6:
         raise NetlistError(f"{where}: a MOS line needs drain, gate, source, body and model")
@@ -126,12 +128,35 @@ def device(words, cell):
                   width * multiplier, length_nm(params["l"], where), fingers * multiplier)
 
 
-def read(path, cell, ports, ties=()):
-    """Netlist of one subcircuit, checked against the recipe's port list."""
+def split(device, widest):
+    """The device with as many fingers as its row needs, each on the grid.
+    Parallel fingers of one device are merged again by LVS."""
+    fingers = device.fingers
+    while device.width // fingers > widest[device.kind] or (device.width % fingers) \
+            or (device.width // fingers) % 5:
+        fingers += 1
+        if fingers > device.width // 5:
+            raise NetlistError(f"{device.name}: w={device.width} nm does not split into "
+                               f"fingers of at most {widest[device.kind]} nm on the grid")
+    return replace(device, fingers=fingers)
+
+
+def read(path, cell, ports, ties=(), widest=None, contacts=None):
+    """Netlist of one subcircuit, checked against the recipe's port list;
+    fingers wider than their row (widest, nm per kind) are split."""
     subcircuit = cdl.read(path, cell)
     if list(subcircuit.ports) != list(ports):
         raise NetlistError(f"{cell}: CDL ports {subcircuit.ports} differ from the recipe's {list(ports)}")
-    netlist = Netlist(cell, list(ports), [device(words, cell) for words in subcircuit.devices])
+    devices = [device(words, cell) for words in subcircuit.devices]
+    if widest:
+        devices = [split(item, widest) for item in devices]
+    netlist = Netlist(cell, list(ports), devices)
+    for name, count in sorted((contacts or {}).items()):
+        if name not in [item.name for item in devices]:
+            raise NetlistError(f"{cell}: contacts stated for {name}, which is not a device")
+        if not isinstance(count, int) or count < 1:
+            raise NetlistError(f"{cell}: {name} must take at least one contact, not {count!r}")
+        netlist.contacts[name] = count
     for index, (kind, net) in enumerate(ties):
         if kind not in ("ptap", "ntap"):
             raise NetlistError(f"{cell}: unknown tie type {kind!r}")

@@ -44,6 +44,12 @@ class Placement:
         pitch = G.finger_tracks(obj.length)
         return [slot.start + pitch // 2 + index * pitch for index in range(obj.fingers)]
 
+    def necks(self, obj):
+        """Gate-row tracks of a necked gate, one per finger at its left end."""
+        slot = self.slots[obj.name]
+        pitch = G.finger_tracks(obj.length)
+        return [slot.start + 1 + index * pitch for index in range(obj.fingers)]
+
 
 # -----------------------------------------------------------------------------
 # Object sizes
@@ -53,6 +59,22 @@ def span_of(obj):
     if hasattr(obj, "fingers"):
         return obj.fingers * G.finger_tracks(obj.length)
     return 0
+
+
+def is_necked(obj):
+    if not hasattr(obj, "fingers"):
+        return False
+    _bottom, top = G.activ_rows(obj.kind, obj.finger_width, G.ROWS)
+    return G.necked(obj.kind, top, G.finger_tracks(obj.length))
+
+
+def claimed(obj):
+    """Gate columns a device claims, counted from its first column: every
+    column under its gate, or only the neck's column of a necked gate."""
+    step = G.finger_tracks(obj.length) // 2
+    if is_necked(obj):
+        return [finger * step for finger in range(obj.fingers)]
+    return list(range(obj.fingers * step))
 
 
 def half_of(obj):
@@ -104,7 +126,7 @@ def tracks_needed(netlist):
     columns = {}
     for device in netlist.devices:
         entry = columns.setdefault(device.gate, {"N": 0, "P": 0})
-        entry[device.row] += span_of(device)
+        entry[device.row] += 2 * len(claimed(device))
     gates = sum(max(entry.values()) for entry in columns.values())
     return max(needed, gates + 1)
 
@@ -214,10 +236,12 @@ def build(netlist, grid, fixed_nets=(), parity=0):
             continue
         step = G.finger_tracks(obj.length) // 2
         unflipped = obj.diffusions()
+        claims = claimed(obj)
         for b, literal in at[obj.name].items():
             for c in range(b, b + obj.fingers * step):
                 cover[obj.row, c].append(literal)
-                model.AddImplication(literal, gated[c, obj.gate])
+            for offset in claims:
+                model.AddImplication(literal, gated[b + offset, obj.gate])
             for finger in range(obj.fingers + 1):
                 boundary = b + finger * step
                 plain, turned = unflipped[finger], unflipped[obj.fingers - finger]

@@ -15,6 +15,9 @@ from bulksense.solver.policy import LIMIT, proven, solve
 # tracks a net may stray beyond the columns of its terminals
 WINDOW = 2
 
+# times the routing starts again with a failed net first
+RESTARTS = 12
+
 ORIENTS = ("v", "h")
 
 
@@ -38,9 +41,19 @@ class Fixed:
 
 @dataclass(frozen=True)
 class GateColumn:
-    net:    str
-    track:  int
-    length: int
+    net:   str
+    track: int
+    left:  int
+    right: int
+
+
+@dataclass(frozen=True)
+class Column:
+    net:   str
+    row:   str
+    track: int
+    rows:  tuple
+    need:  int
 
 
 @dataclass
@@ -59,6 +72,7 @@ class Problem:
     fixed:    list
     pins:     set
     gates:    list = field(default_factory=list)
+    columns:  list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -140,18 +154,37 @@ def gate_contacts(grid, gates):
     y = grid.ys[grid.gate_row]
     pad = G.CONT + 2 * rules.nm("Cnt.d")
     for gate in gates:
-        x_gate = grid.xs[gate.track]
         for track in (gate.track - 1, gate.track, gate.track + 1):
             if not 0 <= track < len(grid.xs):
                 continue
             x = grid.xs[track]
             node = ("M1", track, grid.gate_row)
             metal = centred(x, y, G.M1_WIDTH // 2, G.CONT // 2 + rules.nm("M1.c1"))
-            bar = (min(x - pad // 2, x_gate - gate.length // 2), y - pad // 2,
-                   max(x + pad // 2, x_gate + gate.length // 2), y + pad // 2)
+            bar = (min(x - pad // 2, gate.left), y - pad // 2,
+                   max(x + pad // 2, gate.right), y + pad // 2)
             cut = centred(x, y, G.CONT // 2, G.CONT // 2)
             found.append(Element(("gcon", gate.track, track), "gcon", (("gate", gate.track), node),
                                  (node,), (("Metal1", metal), ("GatPoly", bar), ("Cont", cut))))
+    return found
+
+
+def column_contacts(grid, columns):
+    """Diffusion contacts: one per grid row inside each column's Activ,
+    with its Metal1 end caps along or across the column."""
+    found = []
+    cap = G.CONT // 2 + rules.nm("M1.c1")
+    side = G.M1_WIDTH // 2
+    for column in columns:
+        x = grid.xs[column.track]
+        for j in column.rows:
+            y = grid.ys[j]
+            node = ("M1", column.track, j)
+            cut = centred(x, y, G.CONT // 2, G.CONT // 2)
+            for orient in ORIENTS:
+                pad = centred(x, y, side, cap) if orient == "v" else centred(x, y, cap, side)
+                found.append(Element(("dcon", column.row, column.track, j, orient), "dcon",
+                                     (("col", column.row, column.track), node), (node,),
+                                     (("Metal1", pad), ("Cont", cut))))
     return found
 
 
@@ -224,18 +257,29 @@ class Index:
         return found
 
 
-def conflicts(found, fixed):
-    """Pairwise rules between elements, and between elements and fixed shapes.
+@dataclass
+class Rules:
+    apart:    set
+    bridged:  dict
+    same_net: set
+    only:     dict
+    banned:   set
+    landing:  set
 
-    Returns (apart, bridged, same_net, only, banned): pairs that may not
-    both be drawn, pairs that need a bridging edge, pairs that must share a
-    net, nets each element is held to, and elements that may never be drawn.
-    """
+
+def conflicts(found, fixed):
+    """Pairwise rules between elements, and between elements and fixed shapes:
+    pairs that may not both be drawn, pairs that need a bridging edge, pairs
+    that must share a net, nets each element is held to, elements that may
+    never be drawn, and pin landings with the Metal2 near them."""
     clean = Cleanliness()
     edges_between = {}
+    edges_at = {}
     for number, element in enumerate(found):
         if element.kind == "edge":
             edges_between[frozenset(element.nodes)] = number
+            for node in element.nodes:
+                edges_at.setdefault(node, []).append(number)
 
     items = []
     for number, element in enumerate(found):
@@ -247,7 +291,7 @@ def conflicts(found, fixed):
         items.append((("f", number), shape.layer, shape.rect))
     index = Index(items)
 
-    apart, same_net = set(), set()
+    apart, same_net, landing = set(), set(), set()
     bridged = {}
     only = {}
     banned = set()
@@ -259,6 +303,24 @@ def conflicts(found, fixed):
                 number = edges_between.get(frozenset((a, b)))
                 if number is not None:
                     out.append(number)
+        return out
+
+    # Two edges that turn a corner between a and b. The legs of an L-turn
+    # on adjacent rows stand under the spacing diagonally, and the deck
+    # judges the corner's union, so the pair is allowed with its corner.
+    def corners(first, second, layer, rects):
+        out = set()
+        for a in grid_nodes(found[first].nodes):
+            for c in edges_at.get(a, ()):
+                middle = set(found[c].nodes) - {a}
+                for m in middle:
+                    for b in grid_nodes(found[second].nodes):
+                        d = edges_between.get(frozenset((m, b)))
+                        if d is None or c in (first, second) or d in (first, second):
+                            continue
+                        extra = [r for l, r in found[c].shapes + found[d].shapes if l == layer]
+                        if clean(layer, rects + extra):
+                            out.update((c, d))
         return out
 
     for position, (owner, layer, rect) in enumerate(items):
@@ -278,7 +340,7 @@ def conflicts(found, fixed):
                 mine = owner_b if owner[0] == "f" else owner
                 number = mine[1]
                 if mine[0] == "a":
-                    banned.add(number)
+                    only[number] = only.get(number, {shape.net}) & {shape.net}
                     continue
                 element = found[number]
                 rect_e = rect_b if owner[0] == "f" else rect
@@ -303,7 +365,7 @@ def conflicts(found, fixed):
                 continue
             pair = (min(first, second), max(first, second))
             if "a" in kinds:
-                apart.add(pair)
+                landing.add(pair)
                 continue
             a, b = found[first], found[second]
             rects = [r for l, r in a.shapes + b.shapes if l == layer]
@@ -320,339 +382,482 @@ def conflicts(found, fixed):
                 continue
             options = [c for c in bridges(grid_nodes(a.nodes), grid_nodes(b.nodes))
                        if c not in pair and clean(layer, rects + [r for l, r in found[c].shapes if l == layer])]
+            if not options and layer in ("Metal1", "Metal2"):
+                options = sorted(corners(first, second, layer, rects))
             if options:
                 bridged.setdefault(pair, set()).update(options)
             else:
                 apart.add(pair)
 
-    return apart, bridged, same_net, only, banned
+    return Rules(apart, bridged, same_net, only, banned, landing)
 
 
 # -----------------------------------------------------------------------------
-# Model
+# Jobs
 # -----------------------------------------------------------------------------
 
-def column_spans(problem):
-    """Least and greatest column of each net's terminals."""
-    spans = {}
-    for group in problem.groups:
-        for column in group.columns:
-            low, high = spans.get(group.net, (column, column))
-            spans[group.net] = (min(low, column), max(high, column))
-    return spans
+@dataclass(frozen=True)
+class Job:
+    """One routing model: a net, or one terminal of a net that owns a
+    full-width rail or track, which joins that terminal to it."""
+    net:    str
+    groups: tuple
+    pin:    bool
+    low:    int
+    high:   int
+
+    @property
+    def name(self):
+        if len(self.groups) == 2 and self.groups[1].node[0] in ("rail", "bulk"):
+            return f"{self.net} at {self.groups[0].node[0]} {self.groups[0].columns[0]}"
+        return self.net
 
 
-def windows(problem):
+def jobs_of(problem):
     count = len(problem.grid.xs)
-    return {net: (max(0, low - WINDOW), min(count - 1, high + WINDOW))
-            for net, (low, high) in column_spans(problem).items()}
+    groups_of = {}
+    for group in problem.groups:
+        groups_of.setdefault(group.net, []).append(group)
+    jobs = []
+    for net in sorted(groups_of):
+        groups = groups_of[net]
+        wide = [group for group in groups if group.node[0] in ("rail", "bulk")]
+        local = [group for group in groups if group.node[0] not in ("rail", "bulk")]
+        pin = net in problem.pins
+        if wide:
+            for group in local:
+                low = max(0, min(group.columns) - WINDOW)
+                high = min(count - 1, max(group.columns) + WINDOW)
+                jobs.append(Job(net, (group, wide[0]), False, low, high))
+            continue
+        if len(local) + pin < 2:
+            continue
+        columns = [column for group in local for column in group.columns]
+        low = max(0, min(columns) - WINDOW)
+        high = min(count - 1, max(columns) + WINDOW)
+        jobs.append(Job(net, tuple(local), pin, low, high))
+    return jobs
+
+
+def first_order(jobs):
+    """Joins to a rail or track first, then nets from the narrowest."""
+    wide = [job for job in jobs if job.name != job.net]
+    nets = [job for job in jobs if job.name == job.net]
+    return (sorted(wide, key=lambda job: (job.low, job.name)) +
+            sorted(nets, key=lambda job: (job.high - job.low, job.net)))
+
+
+# -----------------------------------------------------------------------------
+# Crossing count
+# -----------------------------------------------------------------------------
+
+def m2_capacity(ys, free):
+    """Most Metal2 wires that fit side by side on the free rows."""
+    pitch = G.M2_WIDTH + G.M2_SPACE
+    count, last = 0, None
+    for j in sorted(free):
+        if last is None or ys[j] - ys[last] >= pitch:
+            count += 1
+            last = j
+    return count
+
+
+def crossing_shortfall(problem, found, rules_found, jobs):
+    """The first cut between two tracks that more nets must cross than its
+    free rows can carry, as (track, nets, rows), or None."""
+    grid = problem.grid
+    free = {}
+    for number, element in enumerate(found):
+        if element.kind != "edge" or number in rules_found.banned or element.key[0] not in ("M1h", "M2h"):
+            continue
+        free.setdefault((element.key[0], element.key[1]), set()).add(element.key[2])
+    for cut in range(len(grid.xs) - 1):
+        crossing = sorted({job.net for job in jobs if job.name == job.net and
+                           min(c for g in job.groups for c in g.columns) <= cut <
+                           max(c for g in job.groups for c in g.columns)})
+        rows = len(free.get(("M1h", cut), ())) + m2_capacity(grid.ys, free.get(("M2h", cut), ()))
+        if len(crossing) > rows:
+            return cut, crossing, rows
+    return None
+
+
+# -----------------------------------------------------------------------------
+# Model of one job
+# -----------------------------------------------------------------------------
+
+def clashes(found, rules_found):
+    """Elements that may not stand beside each element on another net, and
+    the elements at each grid node."""
+    clash = {}
+
+    def link(a, b):
+        clash.setdefault(a, set()).add(b)
+        clash.setdefault(b, set()).add(a)
+
+    for a, b in rules_found.apart | rules_found.same_net | rules_found.landing:
+        link(a, b)
+    for (a, b) in rules_found.bridged:
+        if not isinstance(b, tuple):
+            link(a, b)
+    at_node = {}
+    for number, element in enumerate(found):
+        for node in grid_nodes(element.nodes):
+            at_node.setdefault(node, []).append(number)
+    for numbers in at_node.values():
+        for a in numbers:
+            for b in numbers:
+                if a < b:
+                    link(a, b)
+    return clash, at_node
+
+
+class Board:
+    """What is drawn so far: elements with their nets, and node owners."""
+
+    def __init__(self, problem, found, rules_found, clash, at_node):
+        self.found = found
+        self.rules = rules_found
+        self.clash = clash
+        self.at_node = at_node
+        self.chosen = {}
+        self.owner = {}
+        for shape in problem.fixed:
+            for node in shape.nodes:
+                self.owner[node] = shape.net
+        self.fixed_owner = dict(self.owner)
+
+    def draw(self, numbers, net):
+        for number in numbers:
+            self.chosen[number] = net
+            for node in grid_nodes(self.found[number].nodes):
+                self.owner[node] = net
+
+    def free_for(self, number, net):
+        """Whether an element may still be drawn on a net."""
+        if number in self.chosen or number in self.rules.banned:
+            return False
+        if number in self.rules.only and net not in self.rules.only[number]:
+            return False
+        for node in grid_nodes(self.found[number].nodes):
+            if self.owner.get(node, net) != net:
+                return False
+        for other in self.clash.get(number, ()):
+            if other in self.chosen:
+                if self.chosen[other] != net:
+                    return False
+                pair = (min(number, other), max(number, other))
+                if pair in self.rules.apart:
+                    return False
+        return True
 
 
 def columns_of(element):
     return {node[1] for node in element.nodes if node[0] in ("M1", "M2")}
 
 
-def build(problem, found, rules_found, bound=None):
-    apart, bridged, same_net, only, banned = rules_found
+def terminals(problem, found):
+    """Candidate contacts of every diffusion and gate column, by group node."""
+    out = {}
+    for number, element in enumerate(found):
+        if element.kind in ("dcon", "gcon"):
+            out.setdefault(element.ends[0], []).append(number)
+    return out
+
+
+def build(problem, board, job, reserve):
+    found, rules_found = board.found, board.rules
     grid = problem.grid
     model = cp_model.CpModel()
-    window = windows(problem)
-    gate_net = {gate.track: gate.net for gate in problem.gates}
+    net = job.net
+    gate_tracks = {group.node[1] for group in job.groups if group.node[0] == "gate"}
+    column_keys = {group.node[1:] for group in job.groups if group.node[0] == "col"}
 
-    groups_of = {}
-    for group in problem.groups:
-        groups_of.setdefault(group.net, []).append(group)
-    fixed_owner = {}
-    for shape in problem.fixed:
-        for node in shape.nodes:
-            fixed_owner[node] = shape.net
-    routed = [net for net in problem.nets
-              if len(groups_of.get(net, [])) + (net in problem.pins) >= 2]
-
-    # element variables, one per net the element may carry
+    # element variables
     use = {}
     for number, element in enumerate(found):
-        if number in banned:
-            continue
-        nets = set(routed)
-        if element.kind == "drop":
-            nets &= {element.key[2]}
-        if element.kind == "pin":
-            nets &= problem.pins
-        if element.kind == "gcon":
-            nets &= {gate_net.get(element.key[1])}
-        if number in only:
-            nets &= only[number]
-        for node in grid_nodes(element.nodes):
-            if node in fixed_owner:
-                nets &= {fixed_owner[node]}
         cols = columns_of(element)
-        nets = {net for net in nets if net in window and
-                all(window[net][0] <= col <= window[net][1] for col in cols)}
-        for net in sorted(nets):
-            use[number, net] = model.NewBoolVar(f"{element.key}_{net}")
-
-    by_element = {}
-    for (number, net), var in use.items():
-        by_element.setdefault(number, {})[net] = var
+        if cols and not all(job.low <= col <= job.high for col in cols):
+            continue
+        if element.kind == "drop" and element.key[2] != net:
+            continue
+        if element.kind == "pin" and not job.pin:
+            continue
+        if element.kind == "gcon" and element.key[1] not in gate_tracks:
+            continue
+        if element.kind == "dcon" and element.key[1:3] not in column_keys:
+            continue
+        if not board.free_for(number, net):
+            continue
+        use[number] = model.NewBoolVar(f"{element.key}")
 
     def used(number):
-        return sum(by_element.get(number, {}).values())
-
-    for number, nets in by_element.items():
-        if len(nets) > 1:
-            model.AddAtMostOne(nets.values())
-
-    # node ownership
-    owner = {}
-    for number, nets in by_element.items():
-        for node in grid_nodes(found[number].nodes):
-            for net, var in nets.items():
-                if (node, net) not in owner:
-                    owner[node, net] = model.NewBoolVar(f"own_{node}_{net}")
-                model.AddImplication(var, owner[node, net])
-    per_node = {}
-    for (node, net), var in owner.items():
-        per_node.setdefault(node, []).append((net, var))
-    for node, entries in per_node.items():
-        if node in fixed_owner:
-            for net, var in entries:
-                model.Add(var == (1 if net == fixed_owner[node] else 0))
-        elif len(entries) > 1:
-            model.AddAtMostOne(var for _net, var in entries)
+        if number in use:
+            return use[number]
+        return 1 if board.chosen.get(number) == net else 0
 
     # via variants and pins at one node: at most one of each
     variants = {}
-    for number, element in enumerate(found):
-        if element.kind in ("via", "pin") and number in by_element:
+    for number in use:
+        element = found[number]
+        if element.kind in ("via", "pin"):
             variants.setdefault((element.kind,) + element.key[1:3], []).append(number)
     for numbers in variants.values():
         if len(numbers) > 1:
-            model.Add(sum(used(n) for n in numbers) <= 1)
+            model.AddAtMostOne(use[n] for n in numbers)
 
-    # pairwise rules
-    for first, second in sorted(apart):
-        if first in by_element and second in by_element:
-            model.Add(used(first) + used(second) <= 1)
-    for (first, second), options in sorted(bridged.items(), key=lambda item: str(item[0])):
-        fixed_pair = isinstance(second, tuple)
-        if first not in by_element or (not fixed_pair and second not in by_element):
+    # pairwise rules among this net's elements and what it has drawn
+    for first, second in sorted(rules_found.apart):
+        if first in use and second in use:
+            model.Add(use[first] + use[second] <= 1)
+    for (first, second), options in sorted(rules_found.bridged.items(), key=lambda item: str(item[0])):
+        if isinstance(second, tuple):
+            if first not in use:
+                continue
+            if problem.fixed[second[1]].net != net:
+                model.Add(use[first] == 0)
+                continue
+            model.Add(use[first] <= sum(used(n) for n in sorted(options)))
             continue
-        present = [n for n in sorted(options) if n in by_element]
-        bridge = sum(used(n) for n in present) if present else 0
-        if fixed_pair:
-            model.Add(used(first) <= bridge)
-        else:
-            model.Add(used(first) + used(second) - 1 <= bridge)
-    for first, second in sorted(same_net):
-        if first not in by_element or second not in by_element:
+        if first not in use and second not in use:
             continue
-        for net, var in by_element[first].items():
-            other = by_element[second].get(net, 0)
-            model.Add(var + used(second) - other <= 1)
+        model.Add(used(first) + used(second) - 1 <= sum(used(n) for n in sorted(options)))
 
-    # incidence of wires at each node
+    # wires at each node
     incident = {}
-    for number, element in enumerate(found):
-        if element.kind in ("edge", "drop") and number in by_element:
-            for node in element.nodes:
+    for number in use:
+        if found[number].kind in ("edge", "drop"):
+            for node in found[number].nodes:
                 incident.setdefault(node, []).append(number)
 
-    def wires_at(node, net):
-        return sum(by_element[n].get(net, 0) for n in incident.get(node, []))
+    def wires_at(node):
+        return sum(use[n] for n in incident.get(node, []))
 
-    # a via and a pin stand on metal of their own net, never alone
-    for number, nets in by_element.items():
+    pads_at = {}
+    for number in use:
+        if found[number].kind in ("via", "pin", "dcon", "gcon"):
+            for node in grid_nodes(found[number].nodes):
+                if node[0] == "M1":
+                    pads_at.setdefault(node, []).append(number)
+
+    # a via, pin or contact stands on a wire of its net
+    for number, var in use.items():
         element = found[number]
-        if element.kind not in ("via", "pin"):
+        if element.kind not in ("via", "pin", "dcon", "gcon"):
             continue
-        for net, var in nets.items():
-            for node in grid_nodes(element.nodes):
-                if fixed_owner.get(node) == net:
-                    continue
-                model.Add(wires_at(node, net) >= var)
+        for node in grid_nodes(element.nodes):
+            if board.fixed_owner.get(node) == net:
+                continue
+            if element.kind in ("dcon", "gcon") or node[0] == "M1" or node[0] == "M2":
+                model.Add(wires_at(node) >= var)
 
-    # every gate column takes one poly contact, which leaves on a Metal1
-    # wire, for the Metal1 area
+    # terminals: one poly contact per gate column, the stated contacts per
+    # diffusion column
     contacts = {}
-    for number, nets in by_element.items():
-        element = found[number]
-        if element.kind != "gcon":
+    for number in use:
+        if found[number].kind in ("dcon", "gcon"):
+            contacts.setdefault(found[number].ends[0], []).append(number)
+    need = {column.row + str(column.track): column.need for column in problem.columns}
+    for group in job.groups:
+        if group.node[0] not in ("gate", "col"):
             continue
-        contacts.setdefault(element.key[1], []).append(number)
-        for net, var in nets.items():
-            model.Add(wires_at(element.nodes[0], net) >= var)
-    for gate in problem.gates:
-        if gate.track not in contacts:
-            raise RouteError(f"gate column {gate.track} ({gate.net}) has no room for a poly contact")
-        model.Add(sum(used(n) for n in contacts[gate.track]) == 1)
+        options = contacts.get(group.node, [])
+        if not options:
+            raise RouteError(f"{net}: {group.node[0]} {group.columns[0]} has no room for a contact")
+        if group.node[0] == "gate":
+            model.AddExactlyOne(use[n] for n in options)
+        else:
+            stated = need.get(group.node[1] + str(group.node[2]), 1)
+            # two orientations at one row are one contact
+            rows = {}
+            for n in options:
+                rows.setdefault(found[n].key[3], []).append(use[n])
+            for literals in rows.values():
+                model.AddAtMostOne(literals)
+            model.Add(sum(use[n] for n in options) >= stated)
 
-    # a Metal2 edge meets another of its net, or a fixed track, for the
-    # Metal2 area
-    m2 = [n for n in by_element if found[n].key[0] in ("M2v", "M2h")]
-    touching = {}
-    for number in m2:
-        for node in found[number].nodes:
-            touching.setdefault(node, []).append(number)
-    for number in m2:
-        neighbours = {other for node in found[number].nodes for other in touching[node]} - {number}
-        for net, var in by_element[number].items():
-            if any(fixed_owner.get(node) == net for node in found[number].nodes):
-                continue
-            model.Add(var <= sum(by_element[n].get(net, 0) for n in sorted(neighbours)))
+    # Metal1 and Metal2 area: an edge meets another edge of its net, a
+    # fixed shape of its net, or (Metal1) stands between two pads
+    for number, var in use.items():
+        element = found[number]
+        if element.kind != "edge":
+            continue
+        if any(board.fixed_owner.get(node) == net for node in element.nodes):
+            continue
+        neighbours = sorted({n for node in element.nodes for n in incident.get(node, [])} - {number})
+        drawn = sum(1 for node in element.nodes for n in board.at_node.get(node, ())
+                    if board.chosen.get(n) == net and found[n].kind == "edge")
+        if drawn:
+            continue
+        if element.key[0].startswith("M2"):
+            model.Add(var <= sum(use[n] for n in neighbours))
+            continue
+        ends = []
+        for node in element.nodes:
+            pads = [use[n] for n in pads_at.get(node, [])]
+            if not pads:
+                break
+            ends.append(pads)
+        if len(ends) == 2:
+            both = model.NewBoolVar(f"pads_{element.key}")
+            for pads in ends:
+                model.Add(sum(pads) >= both)
+            model.Add(var <= sum(use[n] for n in neighbours) + both)
+        else:
+            model.Add(var <= sum(use[n] for n in neighbours))
 
-    contact_nodes = {}
-    for number, nets in by_element.items():
-        if found[number].kind == "gcon":
-            for net in nets:
-                contact_nodes.setdefault(net, set()).add(found[number].nodes[0])
-
-    # connectivity: one flow per net from its first group to every other
+    # connectivity: a flow from the first terminal to every other
+    supply = [group.node for group in job.groups]
+    if job.pin:
+        supply.append(("pin", net))
+    demand = len(supply) - 1
+    balance = {}
     links = {}
-    for number, element in enumerate(found):
-        if element.kind in ("edge", "drop", "via", "pin", "gcon") and number in by_element:
-            key = element.key[:3] if element.kind == "via" else element.key
+    for number in use:
+        element = found[number]
+        if element.kind in ("edge", "drop", "via", "pin", "gcon", "dcon"):
+            key = element.key[:3] if element.kind == "via" else \
+                element.key[:4] if element.kind == "dcon" else element.key
             links.setdefault(key, []).append(number)
-    for net in routed:
-        groups = list(groups_of.get(net, []))
-        supply_nodes = [group.node for group in groups]
-        if net in problem.pins:
-            supply_nodes.append(("pin", net))
-        demand = len(supply_nodes) - 1
-        balance = {}
 
-        through = {}
-        stubs = []
+    # A second contact of a column carries no flow of its own: it stands on
+    # a wire that does.
+    def flow_link(ends, usage, name, carries=True):
+        forward = model.NewIntVar(0, demand, f"f_{name}")
+        backward = model.NewIntVar(0, demand, f"b_{name}")
+        if usage is not None:
+            model.Add(forward + backward <= demand * usage)
+            if carries:
+                model.Add(forward + backward >= usage)
+        a, b = ends
+        balance.setdefault(a, []).append(-forward + backward)
+        balance.setdefault(b, []).append(forward - backward)
 
-        def flow_link(ends, usage, name, stub=False):
-            forward = model.NewIntVar(0, demand, f"f_{name}_{net}")
-            backward = model.NewIntVar(0, demand, f"b_{name}_{net}")
-            if usage is not None:
-                model.Add(forward + backward <= demand * usage)
-                if stub:
-                    stubs.append((ends, forward + backward, usage))
-                else:
-                    model.Add(forward + backward >= usage)
-            a, b = ends
-            balance.setdefault(a, []).append(-forward + backward)
-            balance.setdefault(b, []).append(forward - backward)
-            through.setdefault(a, []).append(forward + backward)
-            through.setdefault(b, []).append(forward + backward)
+    for key, numbers in sorted(links.items(), key=lambda item: str(item[0])):
+        usage = sum(use[n] for n in numbers)
+        ends = found[numbers[0]].ends
+        if ends[0] == ("pin",):
+            ends = (("pin", net), ends[1])
+        flow_link(ends, usage, "_".join(map(str, key)), carries=key[0] != "dcon")
+    for group in job.groups:
+        for member in group.members:
+            flow_link((group.node, member), None, f"g_{group.node}_{member}")
+    for node, terms in sorted(balance.items(), key=lambda item: str(item[0])):
+        if node == supply[0]:
+            model.Add(sum(terms) == -demand)
+        elif node in supply:
+            model.Add(sum(terms) == 1)
+        else:
+            model.Add(sum(terms) == 0)
+    for node in supply:
+        if node not in balance:
+            raise RouteError(f"{net}: terminal {node} has no wire that can reach it")
 
-        for key, numbers in links.items():
-            usage = sum(by_element[n].get(net, 0) for n in numbers)
-            if isinstance(usage, int):
-                continue
-            ends = found[numbers[0]].ends
-            if ends[0] == ("pin",):
-                ends = (("pin", net), ends[1])
-            flow_link(ends, usage, "_".join(map(str, key)), stub=key[0] in ("M1h", "M1v"))
-        for group in groups:
-            for member in group.members:
-                flow_link((group.node, member), None, f"g_{group.node}_{member}")
-
-        # A Metal1 edge carries flow, or hangs as a single stub from a poly
-        # contact's node that flow passes through, to give it its area.
-        carries = {}
-        for ends, flow, usage in stubs:
-            held = []
-            for node in ends:
-                if node not in contact_nodes.get(net, ()):
-                    continue
-                if node not in carries:
-                    carries[node] = model.NewBoolVar(f"carry_{node}_{net}")
-                    model.Add(sum(through[node]) >= 2 * carries[node])
-                held.append(carries[node])
-            model.Add(flow + sum(held) >= usage)
-
-        for node, terms in balance.items():
-            if node == supply_nodes[0]:
-                model.Add(sum(terms) == -demand)
-            elif node in supply_nodes:
-                model.Add(sum(terms) == 1)
-            else:
-                model.Add(sum(terms) == 0)
-        for node in supply_nodes:
-            if node not in balance:
-                raise RouteError(f"{net}: terminal {node} has no wire that can reach it")
-
-    # pins: exactly one for every net that has none drawn
-    for net in sorted(problem.pins):
-        pads = [by_element[n][net] for n in by_element
-                if found[n].kind == "pin" and net in by_element[n]]
+    # one pin pad
+    if job.pin:
+        pads = [use[n] for n in use if found[n].kind == "pin"]
         if not pads:
             raise RouteError(f"no place for a pin of {net}")
-        model.Add(sum(pads) == 1)
+        model.AddExactlyOne(pads)
 
-    # wire length and via count, bounded per net
-    for net in routed:
-        groups = groups_of.get(net, [])
-        columns = [c for group in groups for c in group.columns] or [0]
-        length = 2 * (max(columns) - min(columns) + len(grid.ys)) + 3 * len(groups) + 4
-        wires = [by_element[n][net] for n in by_element
-                 if found[n].kind in ("edge", "drop") and net in by_element[n]]
-        vias = [by_element[n][net] for n in by_element
-                if found[n].kind == "via" and net in by_element[n]]
-        if wires:
-            model.Add(sum(wires) <= length)
-        if vias:
-            model.Add(sum(vias) <= 2 * len(groups) + 2)
+    # terminals of later jobs keep room for their contacts
+    for node, options, count in reserve:
+        rows = {}
+        for option in options:
+            if not board.free_for(option, board.reserve_nets[option]):
+                continue
+            blockers = sorted(n for n in board.clash.get(option, ()) if n in use)
+            row = found[option].key[3] if found[option].kind == "dcon" else found[option].key[2]
+            if not blockers:
+                rows[row] = 1
+                continue
+            if rows.get(row) == 1:
+                continue
+            opened = model.NewBoolVar(f"open_{found[option].key}")
+            for n in blockers:
+                model.AddImplication(use[n], opened.Not())
+            rows.setdefault(row, []).append(opened)
+        # a terminal already short of room fails in its own model
+        if len(rows) < count:
+            continue
+        terms = []
+        for row, opened in sorted(rows.items()):
+            if opened == 1:
+                terms.append(1)
+                continue
+            held = model.NewBoolVar(f"room_{node}_{row}")
+            model.Add(sum(opened) >= held)
+            terms.append(held)
+        model.Add(sum(terms) >= count)
 
-    # wires and vias of all nets, bounded in sum by the search
-    cost = [var for number, nets in by_element.items()
-            if found[number].kind in ("edge", "drop", "via") for var in nets.values()]
-    if bound is not None and cost:
-        model.Add(sum(cost) <= bound)
-
-    return model, use, cost
-
-
-def lower_bound(problem):
-    """Tracks each net must cross, summed over the nets."""
-    return sum(high - low for low, high in column_spans(problem).values())
+    # fewest wires, vias and contacts
+    weights = {"edge": 2, "drop": 2, "via": 3, "pin": 0, "gcon": 1, "dcon": 1}
+    model.Minimize(sum(weights[found[n].kind] * var for n, var in use.items()))
+    return model, use
 
 
 def route(problem, log=None, limits=None, cell=""):
-    """A routing whose wires and vias number no more than the least bound
-    of a fixed list that admits one, or None when none exists."""
-    found = elements(problem.grid) + [element for element in gate_contacts(problem.grid, problem.gates)
-                                      if inside_sides(element.shapes, problem.grid.width)]
+    """A routing of every net, one model per net against the nets drawn
+    before it, or None when it does not close within the restarts."""
+    grid = problem.grid
+    found = elements(grid) + [element for element in
+                              gate_contacts(grid, problem.gates) + column_contacts(grid, problem.columns)
+                              if inside_sides(element.shapes, grid.width)]
     rules_found = conflicts(found, problem.fixed)
     extra = limits or {}
+    limit = extra.get("limit", LIMIT)
+    jobs = jobs_of(problem)
 
-    def attempt(bound):
-        label = f"{problem.grid.name}, wires and vias {'free' if bound is None else bound}"
-        try:
-            model, use, cost = build(problem, found, rules_found, bound)
-        except RouteError as error:
-            # a terminal with no element that can reach it is a proof too
-            proven(log, cell, "route", label, str(error), extra.get("limit", LIMIT))
-            return None
-        solver, stats = solve(model, cell, "route", label, log=log, **extra)
-        if stats.status != "OPTIMAL":
-            return None
-        chosen = {"pin": [], "gcon": [], "other": []}
-        for (number, net), var in sorted(use.items(), key=lambda item: (item[0][0], item[0][1])):
-            if solver.Value(var):
-                kind = found[number].kind
-                chosen[kind if kind in chosen else "other"].append((found[number], net))
-        routing = Routing(tuple(chosen["other"]), tuple(chosen["pin"]), tuple(chosen["gcon"]))
-        return routing, sum(solver.Value(var) for var in cost)
-
-    found_free = attempt(None)
-    if found_free is None:
+    shortfall = crossing_shortfall(problem, found, rules_found, jobs)
+    if shortfall is not None:
+        cut, nets, rows = shortfall
+        proven(log, cell, "route", grid.name,
+               f"crossing count: {len(nets)} nets cross between tracks {cut} and {cut + 1}, "
+               f"{rows} rows free", limit)
         return None
-    routing, total = found_free
-    least = lower_bound(problem)
-    for step in STEPS:
-        bound = least + step
-        if bound >= total:
-            break
-        tighter = attempt(bound)
-        if tighter is not None:
-            return tighter[0]
-    return routing
+
+    candidates = terminals(problem, found)
+    need = {("col", column.row, column.track): column.need for column in problem.columns}
+    net_of_node = {group.node: group.net for group in problem.groups}
+
+    clash, at_node = clashes(found, rules_found)
+    order = first_order(jobs)
+    for attempt in range(RESTARTS + 1):
+        board = Board(problem, found, rules_found, clash, at_node)
+        board.reserve_nets = {number: net_of_node.get(found[number].ends[0])
+                              for numbers in candidates.values() for number in numbers}
+        failed = None
+        for position, job in enumerate(order):
+            later = [group for other in order[position + 1:] for group in other.groups
+                     if group.node in candidates and group.net != job.net]
+            reserve = [(group.node, candidates[group.node],
+                        need.get(group.node, 1)) for group in later
+                       if job.low <= group.columns[0] <= job.high]
+            label = f"{grid.name}, {job.name}, pass {attempt}"
+            try:
+                model, use = build(problem, board, job, reserve)
+            except RouteError as error:
+                proven(log, cell, "route", label, str(error), limit)
+                failed = job
+                break
+            solver, stats = solve(model, cell, "route", label, log=log, **extra)
+            if stats.status != "OPTIMAL":
+                failed = job
+                break
+            board.draw(sorted(n for n, var in use.items() if solver.Value(var)), job.net)
+        if failed is None:
+            return routing_of(board)
+        # a net that fails with nothing drawn before it has no routing here
+        if failed is order[0]:
+            return None
+        order = [failed] + [job for job in order if job is not failed]
+    return None
 
 
-# slack over the lower bound tried in turn after a free solve
-STEPS = (0, 1, 2, 4, 8, 16, 32, 64, 128, 256)
+def routing_of(board):
+    chosen = {"pin": [], "gcon": [], "dcon": [], "other": []}
+    for number in sorted(board.chosen):
+        element = board.found[number]
+        kind = element.kind if element.kind in chosen else "other"
+        chosen[kind].append((element, board.chosen[number]))
+    return Routing(tuple(chosen["other"]), tuple(chosen["pin"]),
+                   tuple(chosen["gcon"] + chosen["dcon"]))

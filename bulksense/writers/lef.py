@@ -66,6 +66,37 @@ def read_pins(cell):
     return pins
 
 
+# layers a port's net runs through, and the pairs that join them
+NET_LAYERS  = ("Metal1", "Metal2", "Via1", "Cont", "Activ", "GatPoly")
+NET_JOINS   = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal1", "Cont"),
+               ("Cont", "Activ"), ("Cont", "GatPoly"))
+
+
+def net_metal(cell, pins):
+    """Every Metal1 and Metal2 shape of each pin's net: the pieces joined
+    to the pin through vias, contacts, diffusion and poly. Diffusion is cut
+    by the gates, so a transistor does not join its source and drain."""
+    regions = {layer: _region(cell, layer).merged() for layer in NET_LAYERS}
+    regions["Activ"] = (regions["Activ"] - regions["GatPoly"]).merged()
+    nets = {}
+    for net, shapes in pins.items():
+        held = {layer: db.Region() for layer in NET_LAYERS}
+        for metal, region in shapes.items():
+            held[metal] = regions[metal].interacting(region)
+        while True:
+            grown = False
+            for first, second in NET_JOINS:
+                for this, other in ((first, second), (second, first)):
+                    more = regions[this].interacting(held[other])
+                    if more.count() > held[this].count():
+                        held[this] = more
+                        grown = True
+            if not grown:
+                break
+        nets[net] = {metal: held[metal] for metal in METALS}
+    return nets
+
+
 def abstract(recipe, gds_path):
     layout = db.Layout()
     layout.read(str(gds_path))
@@ -88,6 +119,7 @@ def abstract(recipe, gds_path):
     missing = set(recipe.port_names) - set(pins)
     if missing:
         raise LefError(f"{recipe.name}: ports with no pin shape: {sorted(missing)}")
+    pins = net_metal(cell, pins)
 
     lines = [
         f"# {recipe.name}.lef: abstract of {recipe.name}",
