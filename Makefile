@@ -35,7 +35,8 @@ $(VENV)/stamp: requirements.txt
 library: datasheets
 
 layouts: $(VENV)/stamp
-	$(STAGE) $(PYTHON) -m bulksense.build --gds build/gds --lef build/views/lef $(CELLS)
+	$(STAGE) $(PYTHON) -m bulksense.build --gds build/gds --lef build/views/lef \
+	    --log build/gds/solve.log $(CELLS)
 
 # the netlists that signoff simulates, so the Liberty is made from the same ones
 extract: layouts

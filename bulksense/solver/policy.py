@@ -2,6 +2,7 @@
 # policy.py: one-worker, fixed-seed CP-SAT solves with a count limit
 # =============================================================================
 
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -36,6 +37,33 @@ class Stats:
                 f"work {self.work:.3f} of {self.limit:g}, {self.conflicts} conflicts")
 
 
+# -----------------------------------------------------------------------------
+# Records of the solves
+# -----------------------------------------------------------------------------
+
+# Every record goes to these observers too, whatever Log the generator passes
+# down, so the build's solve log also holds a solve that raises.
+OBSERVERS = []
+
+
+@contextmanager
+def observed(observer):
+    """Pass each record of solve() and proven() to observer while inside."""
+    OBSERVERS.append(observer)
+    try:
+        yield observer
+    finally:
+        OBSERVERS.remove(observer)
+
+
+def record(log, stats):
+    if log is not None:
+        log.append(stats)
+    for observer in list(OBSERVERS):
+        observer(stats)
+    return stats
+
+
 class Log(list):
     """Solve records, printed as they come when echo is set."""
 
@@ -52,10 +80,12 @@ class Log(list):
 def proven(log, cell, stage, case, reason, limit=LIMIT):
     """Record an INFEASIBLE answer found by counting, before any model."""
     stats = Stats(cell, stage, f"{case} ({reason})", "INFEASIBLE", 0, 0, 0.0, 0, limit)
-    if log is not None:
-        log.append(stats)
-    return stats
+    return record(log, stats)
 
+
+# -----------------------------------------------------------------------------
+# Solves
+# -----------------------------------------------------------------------------
 
 def model_size(model):
     proto = model.Proto()
@@ -78,8 +108,7 @@ def solve(model, cell, stage, case="", limit=LIMIT, conflicts=None, log=None, fi
     response = solver.ResponseProto()
     stats = Stats(cell, stage, case, solver.StatusName(status), variables, constraints,
                   response.deterministic_time, response.num_conflicts, limit)
-    if log is not None:
-        log.append(stats)
+    record(log, stats)
 
     if status in (cp_model.OPTIMAL, cp_model.INFEASIBLE):
         return solver, stats
