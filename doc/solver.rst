@@ -73,6 +73,8 @@ After a first solve, the sum of wires and vias is bounded at the lower bound plu
 
 Every solve is a satisfaction question (bulksense/solver/policy.py). It runs on one worker with the seed 20261 and stops at 100 units of CP-SAT's deterministic time, a count that does not depend on the load of the machine, so a build repeats exactly. OPTIMAL gives the layout and INFEASIBLE moves the search on. UNKNOWN, FEASIBLE at the limit and MODEL_INVALID stop the build with the cell's name, the status and the model size. ``python -m bulksense.build --conflicts N`` sets a conflict count per solve, to try that path.
 
+Each build run writes a solve log, build/gds/solve.log by default beside the GDS (``--log`` names another). It holds one line per solve in the form printed by the build, then a total line for each cell (solves, summed work and conflicts, wall time) and one for the library. Wall time appears only in the totals, so two runs of one build give the same solve lines. A build that stops still writes its log, with the failing solve, a ``stopped:`` line and the totals so far. bulksense/solver/solvelog.py reads the log back and refuses a stopped or unclosed solve, a line it cannot parse and a total that differs from its lines. tests/test_solvelog.py holds every solve of the clean build and of each planted layout fault's build to half its limit, and builds one cell under two hash seeds to compare the logs and the GDS.
+
 6 Independent checker
 =====================
 

@@ -35,7 +35,7 @@ The library is built and checked with two commands, run from the repository root
 
 | Command | Result |
 |---------|--------|
-| `make library` | GDS of every cell in build/gds, the extracted netlists in build/extracted, LEF, Liberty (tt and ss) and Verilog in build/views, datasheets in build/doc/datasheets |
+| `make library` | GDS of every cell and the solve log in build/gds, the extracted netlists in build/extracted, LEF, Liberty (tt and ss) and Verilog in build/views, datasheets in build/doc/datasheets |
 | `make check` | validation of the sign-off files, the library, `make check-layout`, unit tests, a whole `signoff run` of both configurations, and the pending list |
 
 `make check-layout` reads the built GDS back and checks it against the rule table and its own nets, with code that does not import the solver.
