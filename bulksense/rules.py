@@ -139,6 +139,15 @@ KIT_BANDS = {
     "PMOS implant":          ("pSD",   (1760, 3600), 70),
 }
 
+# The tie strips of a tapped cell lie on the kit's strip bands and run to
+# both sides, so that they join a neighbour's strip: stopping at the Activ
+# keep-out would leave 0.105 um to a kit cell's strip, below Act.b. Their
+# contacts stand one in each site, as the kit's do at 0.16 um from a side,
+# and keep half of Cnt.b from a side at least.
+TIE_CONT_PITCH     = SITE_WIDTH
+KIT_TIE_CONT_SIDE  = 160
+TIE_CONT_KEEPOUT   = max(-(-nm("Cnt.b") // 2), nm("Cnt.b") - KIT_TIE_CONT_SIDE)
+
 # bulk tracks on Metal2: y ranges, placed so that a Via1 on Metal1 kept
 # M1.b clear of the rail can land on them
 VPW_TRACK     = (410, 610)

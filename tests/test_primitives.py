@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from bulksense.primitives import pcells
-from bulksense.primitives.geometry import (ParameterError, mos_stack, tap_strip,
-                                           via_stack)
+from bulksense.primitives.geometry import (ParameterError, mos_stack, rail_tie,
+                                           tap_strip, via_stack)
 from bulksense.rules import nm
 
 
@@ -54,6 +54,38 @@ def test_tap_strip_rejects_short_strip():
     with pytest.raises(ParameterError, match="^length:"):
         tap_strip("ptap", 400)
     tap_strip("ptap", 410)
+
+
+def test_rail_tie_keeps_contacts_from_the_ends():
+    plan = rail_tie(960, 300, 480, 90)
+    assert [(b.left, b.bottom, b.right, b.top) for b in plan.boxes] == [
+        (0, -150, 960, 150),
+        (160, -80, 320, 80),
+        (640, -80, 800, 80),
+    ]
+
+
+def test_rail_tie_at_its_limits_passes():
+    least_side = nm("Cnt.b") // 2
+    pitch = nm("Cnt.a") + nm("Cnt.b")
+    plan = rail_tie(2 * least_side + nm("Cnt.a") + pitch, 300, pitch, least_side)
+    cuts = [b for b in plan.boxes if b.layer == "Cont"]
+    assert [b.left for b in cuts] == [least_side, least_side + pitch]
+    rail_tie(410, 2 * nm("Cnt.c") + nm("Cnt.a"), 480, least_side)
+
+
+@pytest.mark.parametrize("arguments, parameter", [
+    ((960, 300, 480, 85), "side"),
+    ((960, 290, 480, 90), "height"),
+    ((960, 305, 480, 90), "height"),
+    ((960, 300, 335, 90), "pitch"),
+    ((405, 300, 480, 90), "length"),
+    ((962, 300, 480, 90), "length"),
+    ((960, 300, 480.0, 90), "pitch"),
+])
+def test_rail_tie_rejects(arguments, parameter):
+    with pytest.raises(ParameterError, match=f"^{parameter}:"):
+        rail_tie(*arguments)
 
 
 def test_via_stack_rejects_unknown_layer():

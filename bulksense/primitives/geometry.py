@@ -1,5 +1,5 @@
 # =============================================================================
-# geometry.py: shape plans of the MOS stack, tap strip and via stack
+# geometry.py: shape plans of the MOS stack, ties and via stack
 # =============================================================================
 
 from dataclasses import dataclass, field
@@ -194,6 +194,47 @@ def tap_strip(kind, length, pitch=None):
     else:
         enclosure = nm("NW.e")
         plan.add("NWell", -enclosure, -enclosure, length + enclosure, height + enclosure)
+    return plan
+
+
+# -----------------------------------------------------------------------------
+# Rail tie
+# -----------------------------------------------------------------------------
+
+
+def rail_tie(length, height, pitch, side):
+    """Plan of a tie strip centred on y = 0, its Activ at x in [0, length].
+
+    The Activ runs to both ends, where it joins the strip of an abutted
+    cell; the contacts stand at the pitch, at least side from either end.
+    """
+    for parameter, value in (("length", length), ("height", height),
+                             ("pitch", pitch), ("side", side)):
+        _grid(parameter, value)
+    cont = nm("Cnt.a")
+    least_height = 2 * nm("Cnt.c") + cont
+    _require(height >= least_height, "height",
+             f"{height} nm is below the least tie height ({least_height} nm)")
+    _require(height % 10 == 0, "height", f"{height} nm cannot be centred on the 5 nm grid")
+    _require(pitch >= cont + nm("Cnt.b"), "pitch", f"{pitch} nm is below Cnt.a + Cnt.b")
+    half_space = -(-nm("Cnt.b") // 2)
+    _require(side >= half_space, "side",
+             f"{side} nm is below half of Cnt.b ({half_space} nm), so contacts of "
+             "abutted strips would come too close")
+    _require(side >= nm("Cnt.c"), "side", f"{side} nm is below Cnt.c ({nm('Cnt.c')} nm)")
+    least_length = 2 * side + cont
+    _require(length >= least_length, "length",
+             f"{length} nm holds no contact {side} nm from both ends")
+    _require(length * height >= nm("Act.d"), "length",
+             f"{length} nm gives an Activ area below Act.d")
+
+    plan = Plan()
+    half = height // 2
+    activ = plan.add("Activ", 0, -half, length, half)
+    count = (length - least_length) // pitch + 1
+    for x in cut_positions(0, length, count, cont, pitch - cont):
+        plan.add("Cont", x, -cont // 2, x + cont, cont // 2)
+    plan.terminals["tie"] = [activ]
     return plan
 
 
