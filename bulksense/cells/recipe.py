@@ -7,11 +7,20 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bulksense import rules
-from bulksense.primitives.geometry import Box, Plan
+from bulksense import cdl, rules
+from bulksense.primitives.geometry import Box, Plan, rail_tie
 from bulksense.primitives.pcells import draw, layer_index
 
 SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
+
+BULK_PORTS = ("VNW", "VPW")
+
+# rail that holds the body of each device type in a tapped cell, by the
+# ending of the model name
+TAPPED_BODY = {
+    "nmos": "VSS",
+    "pmos": "VDD",
+}
 
 
 class RecipeError(ValueError):
@@ -91,7 +100,15 @@ class Recipe:
             pins.append(Pin("VPW", plan.add("Metal2", 0, low, width, high)))
             low, high = rules.VNW_TRACK
             pins.append(Pin("VNW", plan.add("Metal2", 0, low, width, high)))
+        else:
+            self.rail_ties(plan)
         return plan, pins
+
+    def rail_ties(self, plan):
+        for band in ("substrate tie strip", "NWell tie strip"):
+            _layer, (low, high), _over = rules.KIT_BANDS[band]
+            strip = rail_tie(self.width, high - low, rules.TIE_CONT_PITCH, rules.TIE_CONT_KEEPOUT)
+            plan.boxes += strip.moved(0, (low + high) // 2).boxes
 
     def nwell_band(self, plan):
         low, high = rules.NWELL_BAND
@@ -119,7 +136,24 @@ class Recipe:
     # Checks and drawing
     # -------------------------------------------------------------------------
 
+    def check_tapped(self):
+        bulk = [name for name in self.port_names if name in BULK_PORTS]
+        if bulk:
+            raise RecipeError(f"{self.name}: a tapped cell ties its wells to the rails, "
+                              f"so it has no port {', '.join(bulk)}")
+        subcircuit = cdl.read(self.schematic_path, self.name)
+        for words in subcircuit.devices:
+            if len(words) < 6:
+                continue
+            name, body, model = words[0], words[4], words[5]
+            rail = TAPPED_BODY.get(model.rsplit("_", 1)[-1])
+            if rail and body != rail:
+                raise RecipeError(f"{self.name}: {name} ({model}) has its body on {body}, "
+                                  f"a tapped cell holds it on {rail}")
+
     def resolve(self):
+        if not self.island:
+            self.check_tapped()
         plan, pins = self.template()
         body_pins, labels = self.body(plan)
         pins = pins + body_pins
