@@ -110,7 +110,7 @@ def test_unknown_device_type_fails(tmp_path):
 
 def test_subcircuit_instance_fails(tmp_path):
     text = INVERTER.replace(".ENDS", "XI0 A Y VDD VSS other\n.ENDS")
-    with pytest.raises(N.NetlistError, match="only MOS devices"):
+    with pytest.raises(N.NetlistError, match="unknown device type 'other'"):
         netlist_of(tmp_path, text)
 
 

@@ -14,4 +14,5 @@ RECIPE = Recipe(
         Port("VSS", "INOUT", "GROUND"),
     ],
     island=False,
+    stated_sites=82,
 )

@@ -197,7 +197,12 @@ def allowed_starts(obj, grid, parity):
     return starts
 
 
-def build(netlist, grid, fixed_nets=(), parity=0):
+# nets that may cross one diffusion boundary: the Metal2 rows of a row
+# height on the Metal2 pitch
+CROSSING = 5
+
+
+def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING):
     """Column assignment: each device starts at one diffusion boundary of
     its row, each boundary holds one net, each gate column one gate net."""
     model = cp_model.CpModel()
@@ -270,6 +275,7 @@ def build(netlist, grid, fixed_nets=(), parity=0):
 
     # net spans in tracks, bounded in sum
     spans = []
+    ends = {}
     for net in nets:
         if net in fixed_nets:
             continue
@@ -298,6 +304,22 @@ def build(netlist, grid, fixed_nets=(), parity=0):
             model.Add(least <= position).OnlyEnforceIf(literal)
             model.Add(most >= position).OnlyEnforceIf(literal)
         spans.append(most - least)
+        ends[net] = (least, most)
+
+    # nets crossing each boundary, bounded by the Metal2 rows there
+    for b in range(1, count - 1):
+        position = 2 * b
+        crossing = []
+        for net, (least, most) in sorted(ends.items()):
+            before = model.NewBoolVar(f"before_{net}_{b}")
+            after = model.NewBoolVar(f"after_{net}_{b}")
+            model.Add(least >= position).OnlyEnforceIf(before.Not())
+            model.Add(most <= position).OnlyEnforceIf(after.Not())
+            cross = model.NewBoolVar(f"cross_{net}_{b}")
+            model.Add(cross >= before + after - 1)
+            crossing.append(cross)
+        if crossing:
+            model.Add(sum(crossing) <= crossing_bound)
 
     # A loose bound: nets may spread over half the cell on average. Tighter
     # bounds were tried as a search and needed proofs that did not close.

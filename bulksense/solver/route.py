@@ -2,6 +2,7 @@
 # route.py: Metal1 and Metal2 routing of a placed cell by CP-SAT
 # =============================================================================
 
+import heapq
 import math
 from dataclasses import dataclass, field
 
@@ -15,8 +16,8 @@ from bulksense.solver.policy import LIMIT, proven, solve
 # tracks a net may stray beyond the columns of its terminals
 WINDOW = 2
 
-# times the routing starts again with a failed net first
-RESTARTS = 12
+# rip-ups of a cell's routing before a width is given up
+RIPUPS = 40
 
 ORIENTS = ("v", "h")
 
@@ -520,15 +521,47 @@ class Board:
         self.clash = clash
         self.at_node = at_node
         self.chosen = {}
-        self.owner = {}
+        self.fixed_owner = {}
         for shape in problem.fixed:
             for node in shape.nodes:
-                self.owner[node] = shape.net
-        self.fixed_owner = dict(self.owner)
+                self.fixed_owner[node] = shape.net
+
+        # Every contact row of a diffusion column, and the gate row over each
+        # gate, is held for its own net, so no other net's wire can take a
+        # terminal's way in before that terminal is routed.
+        self.held = {}
+        for column in problem.columns:
+            for j in column.rows:
+                self.held[("M1", column.track, j)] = column.net
+        for gate in problem.gates:
+            self.held[("M1", gate.track, problem.grid.gate_row)] = gate.net
+        for node in self.fixed_owner:
+            self.held.pop(node, None)
+        self.owner = {**self.held, **self.fixed_owner}
+
+        # each element's pair rules, so a model reads only its own
+        self.apart_of = {}
+        for a, b in rules_found.apart:
+            self.apart_of.setdefault(a, []).append(b)
+            self.apart_of.setdefault(b, []).append(a)
+        self.bridged_of = {}
+        for key, options in rules_found.bridged.items():
+            first, second = key
+            self.bridged_of.setdefault(first, []).append((key, options))
+            if not isinstance(second, tuple):
+                self.bridged_of.setdefault(second, []).append((key, options))
 
     def draw(self, numbers, net):
         for number in numbers:
             self.chosen[number] = net
+            for node in grid_nodes(self.found[number].nodes):
+                self.owner[node] = net
+
+    def erase(self, numbers):
+        for number in numbers:
+            del self.chosen[number]
+        self.owner = {**self.held, **self.fixed_owner}
+        for number, net in self.chosen.items():
             for node in grid_nodes(self.found[number].nodes):
                 self.owner[node] = net
 
@@ -555,19 +588,10 @@ def columns_of(element):
     return {node[1] for node in element.nodes if node[0] in ("M1", "M2")}
 
 
-def terminals(problem, found):
-    """Candidate contacts of every diffusion and gate column, by group node."""
-    out = {}
-    for number, element in enumerate(found):
-        if element.kind in ("dcon", "gcon"):
-            out.setdefault(element.ends[0], []).append(number)
-    return out
-
-
-def build(problem, board, job, reserve):
-    found, rules_found = board.found, board.rules
+def add_job(model, problem, board, job, tag=""):
+    """Variables and rules of one job in a model; its element variables."""
+    found = board.found
     grid = problem.grid
-    model = cp_model.CpModel()
     net = job.net
     gate_tracks = {group.node[1] for group in job.groups if group.node[0] == "gate"}
     column_keys = {group.node[1:] for group in job.groups if group.node[0] == "col"}
@@ -588,7 +612,7 @@ def build(problem, board, job, reserve):
             continue
         if not board.free_for(number, net):
             continue
-        use[number] = model.NewBoolVar(f"{element.key}")
+        use[number] = model.NewBoolVar(f"{tag}{element.key}")
 
     def used(number):
         if number in use:
@@ -606,21 +630,24 @@ def build(problem, board, job, reserve):
             model.AddAtMostOne(use[n] for n in numbers)
 
     # pairwise rules among this net's elements and what it has drawn
-    for first, second in sorted(rules_found.apart):
-        if first in use and second in use:
-            model.Add(use[first] + use[second] <= 1)
-    for (first, second), options in sorted(rules_found.bridged.items(), key=lambda item: str(item[0])):
-        if isinstance(second, tuple):
-            if first not in use:
+    for first in sorted(use):
+        for second in board.apart_of.get(first, ()):
+            if second in use and first < second:
+                model.Add(use[first] + use[second] <= 1)
+    seen = set()
+    for number in sorted(use):
+        for key, options in board.bridged_of.get(number, ()):
+            if key in seen:
                 continue
-            if problem.fixed[second[1]].net != net:
-                model.Add(use[first] == 0)
+            seen.add(key)
+            first, second = key
+            if isinstance(second, tuple):
+                if problem.fixed[second[1]].net != net:
+                    model.Add(use[first] == 0)
+                    continue
+                model.Add(use[first] <= sum(used(n) for n in sorted(options)))
                 continue
-            model.Add(use[first] <= sum(used(n) for n in sorted(options)))
-            continue
-        if first not in use and second not in use:
-            continue
-        model.Add(used(first) + used(second) - 1 <= sum(used(n) for n in sorted(options)))
+            model.Add(used(first) + used(second) - 1 <= sum(used(n) for n in sorted(options)))
 
     # wires at each node
     incident = {}
@@ -698,7 +725,7 @@ def build(problem, board, job, reserve):
                 break
             ends.append(pads)
         if len(ends) == 2:
-            both = model.NewBoolVar(f"pads_{element.key}")
+            both = model.NewBoolVar(f"{tag}pads_{element.key}")
             for pads in ends:
                 model.Add(sum(pads) >= both)
             model.Add(var <= sum(use[n] for n in neighbours) + both)
@@ -722,8 +749,8 @@ def build(problem, board, job, reserve):
     # A second contact of a column carries no flow of its own: it stands on
     # a wire that does.
     def flow_link(ends, usage, name, carries=True):
-        forward = model.NewIntVar(0, demand, f"f_{name}")
-        backward = model.NewIntVar(0, demand, f"b_{name}")
+        forward = model.NewIntVar(0, demand, f"{tag}f_{name}")
+        backward = model.NewIntVar(0, demand, f"{tag}b_{name}")
         if usage is not None:
             model.Add(forward + backward <= demand * usage)
             if carries:
@@ -759,40 +786,110 @@ def build(problem, board, job, reserve):
             raise RouteError(f"no place for a pin of {net}")
         model.AddExactlyOne(pads)
 
-    # terminals of later jobs keep room for their contacts
-    for node, options, count in reserve:
-        rows = {}
-        for option in options:
-            if not board.free_for(option, board.reserve_nets[option]):
-                continue
-            blockers = sorted(n for n in board.clash.get(option, ()) if n in use)
-            row = found[option].key[3] if found[option].kind == "dcon" else found[option].key[2]
-            if not blockers:
-                rows[row] = 1
-                continue
-            if rows.get(row) == 1:
-                continue
-            opened = model.NewBoolVar(f"open_{found[option].key}")
-            for n in blockers:
-                model.AddImplication(use[n], opened.Not())
-            rows.setdefault(row, []).append(opened)
-        # a terminal already short of room fails in its own model
-        if len(rows) < count:
-            continue
-        terms = []
-        for row, opened in sorted(rows.items()):
-            if opened == 1:
-                terms.append(1)
-                continue
-            held = model.NewBoolVar(f"room_{node}_{row}")
-            model.Add(sum(opened) >= held)
-            terms.append(held)
-        model.Add(sum(terms) >= count)
+    for number, var in sorted(use.items()):
+        model.AddHint(var, number in maze(found, use, job, supply))
 
-    # fewest wires, vias and contacts
-    weights = {"edge": 2, "drop": 2, "via": 3, "pin": 0, "gcon": 1, "dcon": 1}
-    model.Minimize(sum(weights[found[n].kind] * var for n, var in use.items()))
-    return model, use
+    # wire length and via count, bounded per net
+    groups = len(job.groups) + job.pin
+    length = 2 * (job.high - job.low + len(grid.ys)) + 3 * groups + 4
+    wires = [var for n, var in use.items() if found[n].kind in ("edge", "drop")]
+    vias = [var for n, var in use.items() if found[n].kind == "via"]
+    if wires:
+        model.Add(sum(wires) <= length)
+    if vias:
+        model.Add(sum(vias) <= 2 * groups + 2)
+    return use
+
+
+def build(problem, board, jobs):
+    """One model for one or more jobs. Jobs of different nets never stand
+    beside each other; jobs of one net keep apart wherever their shapes
+    would need a bridge between them."""
+    model = cp_model.CpModel()
+    uses = [add_job(model, problem, board, job, f"{index}_") for index, job in enumerate(jobs)]
+    rules_found = board.rules
+    for a in range(len(jobs)):
+        for b in range(a + 1, len(jobs)):
+            same = jobs[a].net == jobs[b].net
+            for x, var in sorted(uses[a].items()):
+                others = set(board.clash.get(x, ())) | ({x} if not same else set())
+                for y in sorted(others):
+                    if y not in uses[b]:
+                        continue
+                    pair = (min(x, y), max(x, y))
+                    if same and pair not in rules_found.apart and pair not in rules_found.bridged:
+                        continue
+                    model.Add(var + uses[b][y] <= 1)
+    return model, uses
+
+
+# -----------------------------------------------------------------------------
+# Maze hint
+# -----------------------------------------------------------------------------
+
+COST = {"edge": 2, "drop": 2, "via": 6, "pin": 1, "gcon": 1, "dcon": 1}
+
+
+def maze(found, use, job, supply):
+    """Elements of a tree that joins the terminals by shortest paths over
+    the elements a model may use. It only seeds the model, which proves or
+    mends it against every rule."""
+    key = id(use)
+    if key in maze.cache:
+        return maze.cache[key]
+    graph = {}
+
+    def join(a, b, number):
+        graph.setdefault(a, []).append((b, number))
+        graph.setdefault(b, []).append((a, number))
+
+    for number in sorted(use):
+        ends = found[number].ends
+        if ends[0] == ("pin",):
+            ends = (("pin", job.net), ends[1])
+        join(ends[0], ends[1], number)
+    for group in job.groups:
+        for member in group.members:
+            join(group.node, member, None)
+
+    tree_nodes = {supply[0]}
+    chosen = set()
+    for target in supply[1:]:
+        if target in tree_nodes:
+            continue
+        best = {node: (0, None, None) for node in tree_nodes}
+        heap = [(0, str(node), node) for node in sorted(tree_nodes, key=str)]
+        heapq.heapify(heap)
+        reached = False
+        while heap:
+            cost, _name, node = heapq.heappop(heap)
+            if cost > best[node][0]:
+                continue
+            if node == target:
+                reached = True
+                break
+            for other, number in graph.get(node, ()):
+                step = 0 if number is None else COST[found[number].kind]
+                if number is not None and number in chosen:
+                    step = 0
+                total = cost + step
+                if other not in best or total < best[other][0]:
+                    best[other] = (total, node, number)
+                    heapq.heappush(heap, (total, str(other), other))
+        if not reached:
+            break
+        node = target
+        while best[node][1] is not None:
+            _cost, previous, number = best[node]
+            if number is not None:
+                chosen.add(number)
+            tree_nodes.add(node)
+            node = previous
+    maze.cache = {key: chosen}
+    return chosen
+
+
+maze.cache = {}
 
 
 def route(problem, log=None, limits=None, cell=""):
@@ -815,42 +912,62 @@ def route(problem, log=None, limits=None, cell=""):
                f"{rows} rows free", limit)
         return None
 
-    candidates = terminals(problem, found)
-    need = {("col", column.row, column.track): column.need for column in problem.columns}
-    net_of_node = {group.node: group.net for group in problem.groups}
 
     clash, at_node = clashes(found, rules_found)
-    order = first_order(jobs)
-    for attempt in range(RESTARTS + 1):
-        board = Board(problem, found, rules_found, clash, at_node)
-        board.reserve_nets = {number: net_of_node.get(found[number].ends[0])
-                              for numbers in candidates.values() for number in numbers}
-        failed = None
-        for position, job in enumerate(order):
-            later = [group for other in order[position + 1:] for group in other.groups
-                     if group.node in candidates and group.net != job.net]
-            reserve = [(group.node, candidates[group.node],
-                        need.get(group.node, 1)) for group in later
-                       if job.low <= group.columns[0] <= job.high]
-            label = f"{grid.name}, {job.name}, pass {attempt}"
-            try:
-                model, use = build(problem, board, job, reserve)
-            except RouteError as error:
-                proven(log, cell, "route", label, str(error), limit)
-                failed = job
-                break
-            solver, stats = solve(model, cell, "route", label, log=log, **extra)
-            if stats.status != "OPTIMAL":
-                failed = job
-                break
-            board.draw(sorted(n for n, var in use.items() if solver.Value(var)), job.net)
-        if failed is None:
-            return routing_of(board)
-        # a net that fails with nothing drawn before it has no routing here
-        if failed is order[0]:
+    board = Board(problem, found, rules_found, clash, at_node)
+
+    # Nets are routed in turn. One that fails rips up the nets drawn in its
+    # window, is routed first, and they follow it again. One that fails a
+    # second time is routed together with those nets in one model. The
+    # rip-ups are bounded by count.
+    queue = first_order(jobs)
+    drawn = []
+    ripups = 0
+    tries = {}
+    failures = {}
+
+    def attempt(group):
+        names = " + ".join(job.name for job in group)
+        for job in group:
+            tries[job.name] = tries.get(job.name, 0) + 1
+        label = f"{grid.name}, {names}, try {tries[group[0].name]}"
+        try:
+            model, uses = build(problem, board, group)
+        except RouteError as error:
+            proven(log, cell, "route", label, str(error), limit)
             return None
-        order = [failed] + [job for job in order if job is not failed]
-    return None
+        solver, stats = solve(model, cell, "route", label, log=log, repair_hint=True, **extra)
+        if stats.status != "OPTIMAL":
+            return None
+        return [sorted(n for n, var in use.items() if solver.Value(var)) for use in uses]
+
+    while queue:
+        job = queue.pop(0)
+        found_numbers = attempt([job])
+        if found_numbers is not None:
+            board.draw(found_numbers[0], job.net)
+            drawn.append((job, found_numbers[0]))
+            continue
+        failures[job.name] = failures.get(job.name, 0) + 1
+        victims = [(other, numbers) for other, numbers in drawn
+                   if any(job.low <= col <= job.high for n in numbers for col in columns_of(found[n]))]
+        if not victims or ripups >= RIPUPS:
+            return None
+        ripups += 1
+        for other, numbers in victims:
+            board.erase(numbers)
+        drawn = [item for item in drawn if item not in victims]
+        if failures[job.name] == 1:
+            queue = [job] + [other for other, _numbers in victims] + queue
+            continue
+        group = [job] + [other for other, _numbers in victims]
+        solved = attempt(group)
+        if solved is None:
+            return None
+        for other, numbers in zip(group, solved):
+            board.draw(numbers, other.net)
+            drawn.append((other, numbers))
+    return routing_of(board)
 
 
 def routing_of(board):
