@@ -1,5 +1,5 @@
 # =============================================================================
-# wellcap.py: island well capacitor, sizing and MIM comparison
+# wellcap.py: island well capacitor, sizing, netlists and MIM comparison
 # =============================================================================
 
 import argparse
@@ -18,7 +18,7 @@ import numpy
 from bulksense import kit as kit_files
 from bulksense import rules
 from bulksense.characterise.run import batch, environment
-from bulksense.study.island import INVERTER_WIDTH
+from bulksense.study.island import INVERTER_WIDTH, PER_WELLCAP
 from bulksense.primitives.geometry import contact_count, cut_positions
 from bulksense.solver import checker
 
@@ -108,17 +108,8 @@ def require_section(path, section):
         raise WellcapError(f"{Path(path).name} has no section {section}")
 
 
-def deck_text(corner, devices, models, junction=False):
-    """ngspice deck and the result names its control block echoes."""
+def deck_head(title, corner, models, kinds, junction=False):
     models = Path(models)
-    kinds = {device.kind for device in devices}
-    unknown = kinds - set(CARDS)
-    if unknown:
-        raise WellcapError(f"unknown device kinds {sorted(unknown)}")
-    names = [check_name(device.name) for device in devices]
-    if len(set(names)) != len(names):
-        raise WellcapError("two devices share a name")
-
     sections = []
     if kinds & {"nmos", "pmos"}:
         sections.append(("cornerMOSlv.lib", corner.mos))
@@ -129,23 +120,14 @@ def deck_text(corner, devices, models, junction=False):
     for library, section in sections:
         require_section(models / library, section)
 
-    lines = [f"* well capacitor, corner {corner.name}"]
+    lines = [f"* {title}, corner {corner.name}"]
     lines += [f".lib {models / library} {section}" for library, section in sections]
     lines += [f".temp {corner.temp:g}", ""]
+    return lines
 
-    sources = []
-    for device in devices:
-        node = f"n_{device.name}"
-        lines.append(CARDS[device.kind].format(name=device.name, node=node,
-                                               w=device.width, l=device.length))
-        lines.append(f"v{device.name} {node} 0 dc {corner.vdd:g} ac 1")
-        sources.append(device.name)
-    if junction:
-        for name, (length, width) in JUNCTION_BOXES.items():
-            lines.append(f"x{name} n_{name} 0 ddnwpsub l={length:g}u w={width:g}u")
-            lines.append(f"v{name} n_{name} 0 dc {corner.vdd:g} ac 1")
-            sources.append(name)
 
+def deck_tail(lines, sources):
+    """Control block measuring each source v<name>; the deck and its result names."""
     results = []
     control = [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     for name in sources:
@@ -159,8 +141,129 @@ def deck_text(corner, devices, models, junction=False):
         results.append(f"i_{name}")
     control += ["quit", ".endc"]
 
-    lines += [""] + control + [".end"]
+    lines = lines + [""] + control + [".end"]
     return "\n".join(lines) + "\n", results
+
+
+def deck_text(corner, devices, models, junction=False):
+    """ngspice deck and the result names its control block echoes."""
+    kinds = {device.kind for device in devices}
+    unknown = kinds - set(CARDS)
+    if unknown:
+        raise WellcapError(f"unknown device kinds {sorted(unknown)}")
+    names = [check_name(device.name) for device in devices]
+    if len(set(names)) != len(names):
+        raise WellcapError("two devices share a name")
+
+    lines = deck_head("well capacitor", corner, models, kinds, junction)
+    sources = []
+    for device in devices:
+        node = f"n_{device.name}"
+        lines.append(CARDS[device.kind].format(name=device.name, node=node,
+                                               w=device.width, l=device.length))
+        lines.append(f"v{device.name} {node} 0 dc {corner.vdd:g} ac 1")
+        sources.append(device.name)
+    if junction:
+        for name, (length, width) in JUNCTION_BOXES.items():
+            lines.append(f"x{name} n_{name} 0 ddnwpsub l={length:g}u w={width:g}u")
+            lines.append(f"v{name} n_{name} 0 dc {corner.vdd:g} ac 1")
+            sources.append(name)
+
+    return deck_tail(lines, sources)
+
+
+# -----------------------------------------------------------------------------
+# Netlists of the cell
+# -----------------------------------------------------------------------------
+
+CELL = "bl_wellcap"
+DRIVEN_PORT = "VNW"
+
+# every other port held at this fraction of the corner's supply, an ac ground
+HELD_PORTS = {"VSS": 0.0, "VPW": 0.0, "VDD": 1.0}
+
+TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*")
+
+
+def logical_lines(text):
+    """Lines with comments dropped and '+' continuations joined."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def netlist_card(words, source):
+    """One device of the subcircuit as ngspice takes it."""
+    kind = words[0][0].lower()
+    if kind in "mx":
+        if len(words) < 6 or words[5] not in TRANSISTORS:
+            raise WellcapError(f"{source}: {words[0]} is not a four-terminal "
+                               f"{' or '.join(sorted(TRANSISTORS))}")
+        # the kit's transistors are subcircuits, so CDL M cards become instances
+        return ("x" + words[0] if kind == "m" else words[0]), True
+    if kind in "cr":
+        if len(words) != 4 or not NUMBER.fullmatch(words[3]):
+            raise WellcapError(f"{source}: cannot read {' '.join(words)!r}")
+        return words[0], False
+    raise WellcapError(f"{source}: cannot read {words[0]!r}")
+
+
+def netlist_subcircuit(path, cell=CELL):
+    """Ports of the cell and its device lines, ready for ngspice."""
+    path = Path(path)
+    if not path.is_file():
+        raise WellcapError(f"{path}: no such netlist of {cell}")
+    ports, body, transistors, closed = None, [], 0, False
+    for number, line in logical_lines(path.read_text(errors="replace")):
+        words = line.split()
+        source = f"{path}:{number}"
+        keyword = words[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            closed = True
+            break
+        name, transistor = netlist_card(words, source)
+        transistors += transistor
+        body.append(" ".join([name] + words[1:]))
+    if ports is None:
+        raise WellcapError(f"{path}: no .subckt {cell}")
+    if not closed:
+        raise WellcapError(f"{path}: {cell} has no .ends")
+    if not transistors:
+        raise WellcapError(f"{path}: {cell} holds no transistor")
+    missing = [port for port in [DRIVEN_PORT, *HELD_PORTS] if port not in ports]
+    unknown = [port for port in ports if port != DRIVEN_PORT and port not in HELD_PORTS]
+    if missing or unknown:
+        raise WellcapError(f"{path}: {cell} has ports {ports}, not {[DRIVEN_PORT, *HELD_PORTS]}")
+    return ports, body
+
+
+def netlist_deck_text(corner, netlist, models, cell=CELL):
+    """Deck driving the cell's VNW, with the netlist's subcircuit inline."""
+    ports, body = netlist_subcircuit(netlist, cell)
+    name = check_name(cell)
+    lines = deck_head(f"{cell} from {Path(netlist).name}", corner, models, {"nmos", "pmos"})
+    lines += [f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}", ""]
+    nodes = {DRIVEN_PORT: f"n_{name}"}
+    for port, level in HELD_PORTS.items():
+        nodes[port] = f"n_{port.lower()}" if level else "0"
+    lines.append(f"x{name} {' '.join(nodes[port] for port in ports)} {cell}")
+    lines.append(f"v{name} {nodes[DRIVEN_PORT]} 0 dc {corner.vdd:g} ac 1")
+    for port, level in HELD_PORTS.items():
+        if level:
+            lines.append(f"v{port.lower()} {nodes[port]} 0 dc {level * corner.vdd:g}")
+    return deck_tail(lines, [name])
 
 
 # -----------------------------------------------------------------------------
@@ -223,22 +326,36 @@ def find_models(pdk_root=None):
     return found.path("models"), found.path("spiceinit"), found.root.parent
 
 
-def measure(corner, devices, folder, junction=False, pdk_root=None, ngspice="ngspice"):
-    models, spiceinit, root = find_models(pdk_root)
-    text, expected = deck_text(corner, devices, models, junction)
-    values = run_deck(text, expected, Path(folder) / corner.name, spiceinit, root, ngspice)
+def collect(corner, values, names):
     result = Measurement(corner)
-    names = [device.name for device in devices] + (list(JUNCTION_BOXES) if junction else [])
     for name in names:
         capacitance = values[f"c_{name}"]
         if not capacitance > 0:
             raise WellcapError(f"{corner.name}: {name} measures {capacitance:g} F, not a capacitance")
         result.capacitance[name] = capacitance
         result.leakage[name] = values[f"i_{name}"]
+    return result
+
+
+def measure(corner, devices, folder, junction=False, pdk_root=None, ngspice="ngspice"):
+    models, spiceinit, root = find_models(pdk_root)
+    text, expected = deck_text(corner, devices, models, junction)
+    values = run_deck(text, expected, Path(folder) / corner.name, spiceinit, root, ngspice)
+    names = [device.name for device in devices] + (list(JUNCTION_BOXES) if junction else [])
+    result = collect(corner, values, names)
     for name in JUNCTION_BOXES if junction else ():
         result.junction[name] = result.capacitance.pop(name)
         result.leakage.pop(name)
     return result
+
+
+def measure_netlist(corner, netlist, folder, cell=CELL, pdk_root=None, ngspice="ngspice"):
+    """Capacitance (F) and leakage (A) of the cell from VNW, every other port held."""
+    models, spiceinit, root = find_models(pdk_root)
+    text, expected = netlist_deck_text(corner, netlist, models, cell)
+    values = run_deck(text, expected, Path(folder) / corner.name, spiceinit, root, ngspice)
+    result = collect(corner, values, [check_name(cell)])
+    return result.capacitance[cell], result.leakage[cell]
 
 
 def junction_terms(boxes):
@@ -555,6 +672,17 @@ def study(folder, pdk_root=None, ngspice="ngspice"):
     return figures
 
 
+def netlist_study(netlist, folder, cell=CELL, pdk_root=None, ngspice="ngspice"):
+    """The cell's capacitance at every corner, from one netlist file."""
+    figures = {}
+    for name, corner in CORNERS.items():
+        capacitance, leakage = measure_netlist(corner, netlist, folder, cell, pdk_root, ngspice)
+        figures[f"{name}.cell_ff"] = capacitance * 1e15
+        figures[f"{name}.cell_ff_per_inverter"] = capacitance * 1e15 / PER_WELLCAP
+        figures[f"{name}.cell_leakage_pa"] = leakage * 1e12
+    return figures
+
+
 def format_value(value):
     if isinstance(value, int):
         return str(value)
@@ -566,15 +694,21 @@ def main(argv=None):
                                      description="Size the island well capacitor and compare it with a MIM.")
     parser.add_argument("--work", type=Path, default=None,
                         help="folder for the ngspice decks (default: a temporary folder)")
+    parser.add_argument("--netlist", type=Path, default=None,
+                        help=f"measure only {CELL} from this netlist, the schematic CDL "
+                             "or the extracted SPICE, at every corner")
     args = parser.parse_args(argv)
+
+    def run(folder):
+        return study(folder) if args.netlist is None else netlist_study(args.netlist, folder)
 
     os.environ["PDK"] = KIT_NAME
     try:
         if args.work is None:
             with tempfile.TemporaryDirectory(prefix="wellcap_") as folder:
-                figures = study(folder)
+                figures = run(folder)
         else:
-            figures = study(args.work)
+            figures = run(args.work)
     except (WellcapError, kit_files.KitError, checker.CheckError) as error:
         print(f"wellcap: {error}", file=sys.stderr)
         return 1
