@@ -172,6 +172,39 @@ The MIM capacitor of the kit was weighed against the cell. Its rules are from th
 
 bl_wellcap is chosen. The MIM does not fit over its own inverters and takes two routing layers of the kit's technology LEF over all of that area. The cell keeps the island's wiring on Metal1 and Metal2, at 0.96 um of row per monitored inverter. Its gate leakage is a standing current through M8 and M2, at most 1.9 nA per cell at ff.
 
+The drawn cell is seven sites (3.36 um) wide, not the four sites planned above. The NMOS gate is on VNW and the PMOS gate on VSS, two different nets, and each gate keeps its own poly to the gate row between the diffusions, so the two capacitors stand side by side: the NMOS gate at the left of the cell and the PMOS gate at the right. One bl_wellcap serves two bl_inv_1, so each monitored inverter takes 1.68 um of row (6.35 um2), 117 % of bl_inv_1's width. That is still less than the 8.0 um2 of a large MIM plate per inverter, and the choice stands.
+
+The drawn cell's capacitance was measured on its extracted netlist with the study's deck and method: VNW at the corner's supply with 1 V ac at 1 MHz, VSS and VPW at 0 V and VDD at the supply, so the wiring from VNW to each of them counts. The netlist is build/extracted/bl_wellcap.spice, written by ``make layouts`` and ``signoff extract signoff/bulksense.toml bl_wellcap`` with PDK=ihp-sg13g2 and PDK_ROOT=/opt/pdk. The extracted figures below are from ``python -m bulksense.study.wellcap --netlist build/extracted/bl_wellcap.spice``, and the schematic figures from the same command with ``--netlist cells/bl_wellcap.cdl``, which gives the study's values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ff, 1.32 V, -40 C
+   * - bl_wellcap, schematic (fF)
+     - 25.19
+     - 23.94
+     - 26.24
+   * - bl_wellcap, extracted (fF)
+     - 25.25
+     - 24.07
+     - 26.25
+   * - Per monitored inverter, extracted (fF)
+     - 12.63
+     - 12.04
+     - 13.12
+   * - Gate leakage, extracted (pA)
+     - 532
+     - 143
+     - 1875
+
+The extracted value is within 0.6 % of the schematic at every corner. The extracted transistors carry pre_layout=0, which removes the gate overlap that the schematic's cards hold in place of wiring, and the extracted wiring capacitance from VNW adds about as much back. At ss each monitored inverter has 12.04 fF against the 10.8 fF it needs.
+
+The hand calculation of tests/test_wellcap.py reads the drawn gates from build/gds/bl_wellcap.gds (GatPoly over Activ: 0.864 um2 NMOS, 1.116 um2 PMOS), which hold 32.87 fF of oxide capacitance at tt. In inversion at VDD the kit's models give 0.82 of the oxide value on a 10 by 10 um NMOS gate and 0.70 on a PMOS gate, 24.59 fF for the drawn gates. The extracted 25.25 fF is 1.03 of that, the rest being the gates' edges and the wiring. The test holds it within 10 % of that figure, and within 5 % of the schematic.
+
 2.2 NWell junction
 ------------------
 
