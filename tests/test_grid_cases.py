@@ -537,6 +537,49 @@ def test_garbled_case_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Seam between two wires
+# -----------------------------------------------------------------------------
+
+def write_cell(folder, name, boxes, texts):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer, box in boxes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(*box))
+    for layer, text, x, y in texts:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, db.Trans(x, y)))
+    path = Path(folder) / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def wire(x, length=1000):
+    return ("Metal1", (x - G.M1_WIDTH // 2, 0, x + G.M1_WIDTH // 2, length))
+
+
+@pytest.mark.parametrize("gap, expected", [(G.M1_SPACE, []), (G.M1_SPACE - STEP, ["M1.b"])])
+def test_wires_of_two_nets_at_the_space(gap, expected, tmp_path):
+    # adjacent tracks stand exactly M1.b apart
+    assert G.PITCH - G.M1_WIDTH == G.M1_SPACE
+    second = G.M1_WIDTH + gap
+    texts = [("Metal1.pin", "A", 0, 500), ("Metal1.pin", "B", second, 500)]
+    reported = violations(write_cell(tmp_path, "SEAM", [wire(0), wire(second)], texts))
+    assert [violation.rule for violation in reported] == expected
+    assert all(one_step_past(violation) for violation in reported)
+
+
+@pytest.mark.parametrize("joined", [True, False])
+def test_joining_wire_left_open(joined, tmp_path):
+    far = 2 * G.PITCH
+    boxes = [wire(0), wire(far)]
+    if joined:
+        boxes.append(("Metal1", (0, 420, far, 420 + G.M1_WIDTH)))
+    texts = [("Metal1.pin", "A", 0, 200), ("Metal1.txt", "A", far, 200)]
+    messages = [violation.message for violation in violations(write_cell(tmp_path, "SEAM", boxes, texts))]
+    assert messages == ([] if joined else ["A is open, 2 separate pieces carry it"])
+
+
+# -----------------------------------------------------------------------------
 # Builds in a fresh interpreter
 # -----------------------------------------------------------------------------
 
