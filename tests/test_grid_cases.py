@@ -15,7 +15,7 @@ import pytest
 from bulksense import cdl, rules
 from bulksense.cells.recipe import Port, Recipe
 from bulksense.rules import LAYERS, nm
-from bulksense.solver import checker
+from bulksense.solver import checker, route
 from bulksense.solver import grid as G
 from bulksense.solver import netlist as N
 from bulksense.solver.generate import WIDEST
@@ -577,6 +577,86 @@ def test_joining_wire_left_open(joined, tmp_path):
     texts = [("Metal1.pin", "A", 0, 200), ("Metal1.txt", "A", far, 200)]
     messages = [violation.message for violation in violations(write_cell(tmp_path, "SEAM", boxes, texts))]
     assert messages == ([] if joined else ["A is open, 2 separate pieces carry it"])
+
+
+# -----------------------------------------------------------------------------
+# Metal2 L-turn on adjacent rows
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def turn():
+    """Two Metal2 legs whose ends stand diagonally under M2.b on adjacent
+    rows, and the two edges that turn the corner between them."""
+    grid = G.make_grid(4 * rules.SITE_WIDTH, 0, island=False)
+    elements = route.elements(grid)
+    number = {element.key: index for index, element in enumerate(elements)}
+    column, row = 2, 0
+    legs = (number[("M2h", column - 1, row)], number[("M2v", column + 1, row + 1)])
+    corner = (number[("M2h", column, row)], number[("M2v", column + 1, row)])
+    return grid, elements, route.conflicts(elements, []), legs, corner
+
+
+def board_of(grid, elements, conflicts):
+    clash, at_node = route.clashes(elements, conflicts)
+    problem = route.Problem(grid, ["A", "B"], [], [], set())
+    return route.Board(problem, elements, conflicts, clash, at_node)
+
+
+def metal2(elements, numbers):
+    return [rect for number in numbers for layer, rect in elements[number].shapes if layer == "Metal2"]
+
+
+def test_turn_legs_stand_diagonally_under_the_space(turn):
+    _grid, elements, _conflicts, legs, _corner = turn
+    first, second = metal2(elements, legs)
+    gap = route.distance(first, second)
+    assert round(gap) == 198 and gap < G.M2_SPACE
+    assert first[2] < second[0] and first[3] < second[1]
+
+
+def test_turn_legs_are_bridged_by_their_corner(turn):
+    _grid, _elements, conflicts, legs, corner = turn
+    pair = tuple(sorted(legs))
+    assert pair not in conflicts.apart
+    assert set(corner) <= conflicts.bridged[pair]
+
+
+def test_turn_leg_is_free_only_for_its_own_net(turn):
+    grid, elements, conflicts, legs, corner = turn
+    board = board_of(grid, elements, conflicts)
+    board.draw([legs[0]], "A")
+    assert board.free_for(legs[1], "A")
+    assert not board.free_for(legs[1], "B")
+    board.draw(list(corner), "A")
+    assert board.free_for(legs[1], "A")
+
+
+def turn_cell(tmp_path, elements, numbers, nets):
+    boxes = [("Metal2", rect) for rect in metal2(elements, numbers)]
+    texts = []
+    for net, number in nets:
+        left, bottom, right, top = metal2(elements, [number])[0]
+        texts.append(("Metal2.pin", net, (left + right) // 2, (bottom + top) // 2))
+    return sorted({violation.rule for violation in violations(write_cell(tmp_path, "TURN", boxes, texts))})
+
+
+def longer(elements, legs):
+    """Each leg one edge longer away from the corner, for M2.d."""
+    number = {element.key: index for index, element in enumerate(elements)}
+    first, second = elements[legs[0]].key, elements[legs[1]].key
+    return [number[("M2h", first[1] - 1, first[2])], number[("M2v", second[1], second[2] + 1)]]
+
+
+def test_turn_on_one_net_is_clean(turn, tmp_path):
+    _grid, elements, _conflicts, legs, corner = turn
+    numbers = list(legs) + list(corner) + longer(elements, legs)
+    assert turn_cell(tmp_path, elements, numbers, [("A", legs[0])]) == []
+
+
+def test_legs_of_two_nets_fail(turn, tmp_path):
+    _grid, elements, _conflicts, legs, _corner = turn
+    numbers = list(legs) + longer(elements, legs)
+    assert turn_cell(tmp_path, elements, numbers, [("A", legs[0]), ("B", legs[1])]) == ["M2.b"]
 
 
 # -----------------------------------------------------------------------------
