@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from bulksense import cdl, rules
+from bulksense.cells import RECIPES
 from bulksense.cells.recipe import Port, Recipe
 from bulksense.rules import LAYERS, nm
 from bulksense.solver import checker, route
@@ -20,7 +21,7 @@ from bulksense.solver import grid as G
 from bulksense.solver import netlist as N
 from bulksense.solver.generate import WIDEST
 from bulksense.solver.place import is_necked
-from bulksense.writers import gds
+from bulksense.writers import gds, lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -657,6 +658,179 @@ def test_legs_of_two_nets_fail(turn, tmp_path):
     _grid, elements, _conflicts, legs, _corner = turn
     numbers = list(legs) + longer(elements, legs)
     assert turn_cell(tmp_path, elements, numbers, [("A", legs[0]), ("B", legs[1])]) == ["M2.b"]
+
+
+# -----------------------------------------------------------------------------
+# LEF ports and pin landings
+# -----------------------------------------------------------------------------
+
+# bl_pbbics joins this list once it builds within a test run
+LEF_CELLS = ["bl_inv_1"]
+
+
+def lef_regions(text):
+    """Rectangles of each PIN's PORT and of OBS, by layer."""
+    regions = {}
+    owner = layer = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            owner = words[1]
+        elif words[0] == "OBS":
+            owner = "OBS"
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            assert owner and layer, f"RECT with no PIN or OBS and LAYER before it: {line}"
+            box = db.Box(*(round(float(word) * 1000) for word in words[1:5]))
+            regions.setdefault(owner, {}).setdefault(layer, db.Region()).insert(box)
+        elif words == ["END"] and owner == "OBS" or words[:2] == ["END", owner]:
+            owner = layer = None
+    return {owner: {layer: region.merged() for layer, region in layers.items()}
+            for owner, layers in regions.items()}
+
+
+def net_metals(path, cell_name):
+    """Metal of each labelled net, joined by check-layout's own connectivity."""
+    layout = checker.read(path)
+    geometry = checker.Geometry(layout, layout.cell(cell_name))
+    nets = checker.Nets(geometry)
+    components = {}
+    for metal, name, point in geometry.labels:
+        components.setdefault(name, set()).add(nets.component[nets.metal_piece(metal, point)])
+    metals = {}
+    for name, held in components.items():
+        metals[name] = {layer: db.Region() for layer in lef.METALS}
+        for index, (layer, polygon) in enumerate(nets.pieces):
+            if layer in lef.METALS and nets.component[index] in held:
+                metals[name][layer].insert(polygon)
+    drawn = {layer: geometry[layer] for layer in lef.METALS}
+    return metals, drawn
+
+
+@pytest.fixture(scope="module")
+def abstracts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lef")
+    made = {}
+    for name in LEF_CELLS:
+        recipe = RECIPES[name]
+        path = gds.write(recipe, folder)
+        made[name] = (recipe, path, lef.write(recipe, path, folder).read_text())
+    return made
+
+
+def check_ports(recipe, path, text):
+    regions = lef_regions(text)
+    metals, _drawn = net_metals(path, recipe.name)
+    for port in recipe.port_names:
+        for layer in lef.METALS:
+            written = regions.get(port, {}).get(layer, db.Region())
+            assert (written ^ metals[port][layer].merged()).is_empty(), f"{port} on {layer}"
+
+
+@pytest.mark.parametrize("name", LEF_CELLS)
+def test_lef_port_holds_its_whole_net(name, abstracts):
+    check_ports(*abstracts[name])
+
+
+@pytest.mark.parametrize("name", LEF_CELLS)
+def test_lef_port_short_of_a_shape_fails(name, abstracts):
+    recipe, path, text = abstracts[name]
+    lines = text.splitlines()
+    port = lines.index(f"  PIN {recipe.port_names[0]}")
+    rect = next(index for index in range(port, len(lines)) if lines[index].strip().startswith("RECT"))
+    with pytest.raises(AssertionError, match=f"{recipe.port_names[0]} on Metal"):
+        check_ports(recipe, path, "\n".join(lines[:rect] + lines[rect + 1:]))
+
+
+@pytest.mark.parametrize("name", LEF_CELLS)
+def test_lef_rect_outside_a_port_fails(name, abstracts):
+    recipe, path, text = abstracts[name]
+    garbled = text.replace("    PORT\n      LAYER", "    PORT\n      LAYR", 1)
+    with pytest.raises(AssertionError, match="RECT with no PIN or OBS and LAYER"):
+        check_ports(recipe, path, garbled)
+
+
+def check_obstruction(recipe, path, text):
+    regions = lef_regions(text)
+    metals, drawn = net_metals(path, recipe.name)
+    assert set(regions) - {"OBS"} == set(recipe.port_names)
+    for layer in lef.METALS:
+        ports = db.Region()
+        for port in recipe.port_names:
+            ports += metals[port][layer]
+        rest = drawn[layer] - ports
+        written = regions.get("OBS", {}).get(layer, db.Region())
+        assert (written ^ rest).is_empty(), layer
+        assert (written & ports).is_empty(), layer
+    return regions
+
+
+@pytest.mark.parametrize("name", LEF_CELLS)
+def test_lef_obstruction_holds_every_other_metal(name, abstracts):
+    check_obstruction(*abstracts[name])
+
+
+def free_spot(region, width, height, bounds):
+    """A box of the given size at M2.b from every shape of a region."""
+    keep = region.sized(G.M2_SPACE)
+    for y in range(bounds.bottom, bounds.top - height, 10 * STEP):
+        for x in range(bounds.left, bounds.right - width, 10 * STEP):
+            box = db.Box(x, y, x + width, y + height)
+            if (db.Region(box) & keep).is_empty():
+                return box
+    raise AssertionError("no free spot")
+
+
+@pytest.mark.parametrize("name", LEF_CELLS)
+@pytest.mark.parametrize("layer", lef.METALS)
+def test_lef_puts_unlabelled_metal_in_the_obstruction(name, layer, abstracts, tmp_path):
+    recipe, path, _text = abstracts[name]
+    drawn = Drawn(path)
+    bounds = drawn.region("prBoundary").bbox()
+    spot = free_spot(drawn.region(layer), 200, 200, bounds)
+    drawn.shapes(layer).insert(spot)
+    changed = drawn.write(tmp_path / f"{name}.gds")
+    regions = check_obstruction(recipe, changed, lef.abstract(recipe, changed))
+    assert (db.Region(spot) - regions["OBS"][layer]).is_empty()
+
+
+def grid_of(recipe):
+    """The grid whose tracks hold every pin pad of a solved recipe."""
+    solution = recipe.solution()
+    for phase in (0, 1):
+        grid = G.make_grid(solution.width, phase, recipe.island)
+        if all((pad.left + pad.right) // 2 in grid.xs for _net, pad in solution.pins):
+            return grid
+    raise AssertionError(f"{recipe.name}: no grid holds the pin pads")
+
+
+@pytest.mark.parametrize("name", LEF_CELLS)
+def test_pin_landing_refuses_metal2_of_another_net(name):
+    recipe = RECIPES[name]
+    grid = grid_of(recipe)
+    elements = route.elements(grid)
+    conflicts = route.conflicts(elements, [])
+    for net, pad in recipe.solution().pins:
+        rect = (pad.left, pad.bottom, pad.right, pad.top)
+        pin, = [number for number, element in enumerate(elements)
+                if element.kind == "pin" and element.shapes[0][1] == rect]
+        reached = sorted({a if b == pin else b for a, b in conflicts.landing if pin in (a, b)})
+        edges = [number for number in reached
+                 if elements[number].kind == "edge" and elements[number].key[0].startswith("M2")]
+        assert edges, f"no Metal2 edge reaches the landing of {net}"
+        place = elements[pin].nodes[0][1:]
+        assert any(place not in {node[1:] for node in elements[number].nodes} for number in edges), \
+            f"every Metal2 edge near {net} stands over its pin"
+
+        board = board_of(grid, elements, conflicts)
+        other = next(port for port in recipe.port_names if port != net)
+        assert all(board.free_for(number, other) for number in edges)
+        board.draw([pin], net)
+        assert [number for number in edges if board.free_for(number, other)] == []
+        assert all(board.free_for(number, net) for number in edges)
 
 
 # -----------------------------------------------------------------------------
