@@ -39,22 +39,8 @@ BUILT = ("grid_pmos_l500", "grid_pmos_l2000", "grid_split", "grid_split_widest",
 # Listed misses
 # -----------------------------------------------------------------------------
 
-FLOATING = ("route.add_job lets a used wire carry equal flow both ways, so a wire piece "
-            "joined to no terminal is feasible, and the solver keeps one at some hash seeds")
-
 # (case, reason): cases that show a fault of the solver
-KNOWN_MISSES = [
-    ("split-nmos", "netlist.split takes the first finger count that divides the width on the "
-                   "grid, so an NMOS of w=0.965u becomes 193 fingers of 5 nm, far below Act.a"),
-    ("repeat", "route iterates sets of grid nodes, whose order follows Python's string hash, "
-               "so the layout changes with PYTHONHASHSEED"),
-    ("grid_pmos_l500@48", FLOATING),
-    ("grid_pmos_l2000@23", FLOATING),
-    ("grid_split@31", FLOATING),
-    ("grid_split_widest@31", FLOATING),
-    ("grid_neck_beside@17", FLOATING),
-    ("grid_dogbone@5", FLOATING),
-]
+KNOWN_MISSES = []
 
 MISSES = dict(KNOWN_MISSES)
 
@@ -459,11 +445,18 @@ def test_width_past_the_widest_takes_two_fingers(kind):
     assert N.split(dataclasses.replace(single, width=widest + 2 * STEP), WIDEST).fingers == 2
 
 
-@pytest.mark.parametrize("kind", [listed(f"split-{kind}", kind) for kind in ("nmos", "pmos")])
-def test_split_fingers_keep_the_least_activ_width(kind):
-    device = N.Device("M0", kind, "D", "G", "S", "B", WIDEST[kind] + STEP, 130, 1)
+def test_split_fingers_keep_the_least_activ_width():
+    device = N.Device("M0", "pmos", "D", "G", "S", "B", WIDEST["pmos"] + STEP, 130, 1)
     split = N.split(device, WIDEST)
-    assert split.finger_width >= nm("Act.a"), f"{split.fingers} fingers of {split.finger_width} nm"
+    assert (split.fingers, split.finger_width) == (3, 415)
+    assert split.finger_width >= nm("Act.a")
+
+
+def test_width_with_no_split_on_the_grid_is_refused():
+    # 965 nm splits into 193 fingers of 5 nm only, far below Act.a
+    device = N.Device("M0", "nmos", "D", "G", "S", "B", WIDEST["nmos"] + STEP, 130, 1)
+    with pytest.raises(N.NetlistError, match="does not split into fingers"):
+        N.split(device, WIDEST)
 
 
 def test_long_nmos_is_necked(built):

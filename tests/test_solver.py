@@ -10,10 +10,11 @@ from ortools.sat.python import cp_model
 
 from bulksense import build, rules
 from bulksense.cells import RECIPES
+from bulksense.cells.recipe import Port, Recipe
 from bulksense.solver import grid as G
 from bulksense.solver import netlist as N
 from bulksense.solver import place as P
-from bulksense.solver.generate import least_sites
+from bulksense.solver.generate import WIDEST, least_sites
 from bulksense.solver.policy import LIMIT, Log, SolveError, solve
 
 INVERTER = """\
@@ -71,12 +72,18 @@ def test_pigeons_close_within_the_limit():
     assert stats.conflicts > 1
 
 
-def test_build_stops_on_one_conflict(tmp_path, capsys):
-    status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), "--conflicts", "1", "bl_inv_1"])
+def test_build_stops_on_one_conflict(tmp_path, capsys, monkeypatch, cases):
+    # the latch slice's placement needs a search, which one conflict cuts short
+    ports = "m1 m2 m3 m4 dt db clkb_a clkb_b rst_a rst_b RESET_B VDD VSS".split()
+    recipe = Recipe(name="dice_latch_16", ports=[Port(name, "INOUT") for name in ports],
+                    island=False, schematic=str(cases / "dice_latch_16.cdl"))
+    monkeypatch.setitem(build.RECIPES, "dice_latch_16", recipe)
+    status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"),
+                         "--conflicts", "1", "dice_latch_16"])
     assert status == 1
     message = capsys.readouterr().err
-    assert "bl_inv_1" in message and "UNKNOWN" in message and "variables" in message
-    assert not (tmp_path / "gds" / "bl_inv_1.gds").exists()
+    assert "dice_latch_16" in message and "UNKNOWN" in message and "variables" in message
+    assert not (tmp_path / "gds" / "dice_latch_16.gds").exists()
 
 
 def test_solves_repeat(tmp_path):
@@ -178,7 +185,7 @@ def test_device_rows_refuse_wide_fingers():
 
 
 def test_long_gate_takes_more_tracks():
-    contacted = 2 * G.PITCH - 2 * rules.nm("Cnt.f") - G.CONT
+    contacted = 2 * G.PITCH - 2 * max(G.COLUMN_CLEAR, rules.nm("Cnt.f") + G.CONT // 2)
     assert G.finger_tracks(contacted) == 2
     assert G.finger_tracks(contacted + 5) == 4
 
@@ -199,7 +206,7 @@ def test_tracks_needed_takes_the_busier_row(tmp_path):
         ".ENDS", "MN1 Z B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n"
                  "MN2 Q C W VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS")
     wide_n = netlist_of(tmp_path, text, PORTS + ["B", "C", "W", "Q", "Z"])
-    swapped = [dataclasses.replace(d, kind="pmos" if d.kind == "nmos" else "nmos")
+    swapped = [N.split(dataclasses.replace(d, kind="pmos" if d.kind == "nmos" else "nmos"), WIDEST)
                for d in wide_n.devices]
     wide_p = N.Netlist("inv", wide_n.ports, swapped)
     assert P.tracks_needed(wide_n) == P.tracks_needed(wide_p) == 9
@@ -269,7 +276,7 @@ def test_unreachable_terminal_is_a_proof(tmp_path):
     problem.fixed.append(route.Fixed("VSS", "Metal1", (0, rules.GATE_ROW - 100, 1440, rules.GATE_ROW + 100)))
     log = Log()
     assert route.route(problem, log=log, cell="inv") is None
-    assert log[-1].status == "INFEASIBLE" and "no room for a poly contact" in log[-1].case
+    assert log[-1].status == "INFEASIBLE" and "gate 1 has no room for a contact" in log[-1].case
 
 
 def test_finger_too_wide_fails_the_build(tmp_path, capsys, monkeypatch):
@@ -281,4 +288,4 @@ def test_finger_too_wide_fails_the_build(tmp_path, capsys, monkeypatch):
     monkeypatch.setitem(build.RECIPES, "bl_inv_1", recipe)
     status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), "bl_inv_1"])
     assert status == 1
-    assert "NMOS finger of 965 nm does not fit" in capsys.readouterr().err
+    assert "w=965 nm does not split into fingers of at most 960 nm" in capsys.readouterr().err

@@ -75,7 +75,8 @@ def draw_devices(netlist, placement):
         if len(rows_in) < entry["contacts"]:
             raise LayoutError(f"{netlist.cell}: column {track} of row {row} holds "
                               f"{len(rows_in)} contact rows, {entry['contacts']} stated")
-        drawn.columns.append(Column(entry["net"], row, track, rows_in, entry["contacts"]))
+        under = tuple(j for j, y in enumerate(grid.ys) if bottom <= y <= top)
+        drawn.columns.append(Column(entry["net"], row, track, rows_in, entry["contacts"], under))
         drawn.groups.append(Group(entry["net"], ("col", row, track), (), (track,)))
 
     # gates: a stripe per finger, up to the gate row or stopped with a neck

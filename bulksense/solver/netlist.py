@@ -16,6 +16,10 @@ ROW_OF = {"nmos": "N", "pmos": "P", "ptap": "N", "ntap": "P"}
 
 SCALE = {"": 1e9, "m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3}
 
+# finger counts tried above the least, and the narrowest finger (Act.a)
+SPLIT_TRIES = 4
+NARROWEST   = 150
+
 
 class NetlistError(ValueError):
     pass
@@ -131,14 +135,13 @@ def device(words, cell):
 def split(device, widest):
     """The device with as many fingers as its row needs, each on the grid.
     Parallel fingers of one device are merged again by LVS."""
-    fingers = device.fingers
-    while device.width // fingers > widest[device.kind] or (device.width % fingers) \
-            or (device.width // fingers) % 5:
-        fingers += 1
-        if fingers > device.width // 5:
-            raise NetlistError(f"{device.name}: w={device.width} nm does not split into "
-                               f"fingers of at most {widest[device.kind]} nm on the grid")
-    return replace(device, fingers=fingers)
+    least = max(device.fingers, -(-device.width // widest[device.kind]))
+    for fingers in range(least, least + SPLIT_TRIES):
+        width = device.width // fingers
+        if device.width % fingers == 0 and width % 5 == 0 and width >= NARROWEST:
+            return replace(device, fingers=fingers)
+    raise NetlistError(f"{device.name}: w={device.width} nm does not split into fingers "
+                       f"of at most {widest[device.kind]} nm on the 5 nm grid")
 
 
 def read(path, cell, ports, ties=(), widest=None, contacts=None):

@@ -55,6 +55,7 @@ class Column:
     track: int
     rows:  tuple
     need:  int
+    under: tuple = ()
 
 
 @dataclass
@@ -233,7 +234,8 @@ def near(shapes_a, shapes_b, layer):
 
 
 def grid_nodes(nodes):
-    return {node for node in nodes if node[0] in ("M1", "M2")}
+    """Metal nodes of an element, in a fixed order."""
+    return tuple(sorted(node for node in nodes if node[0] in ("M1", "M2")))
 
 
 class Index:
@@ -370,7 +372,7 @@ def conflicts(found, fixed):
                 continue
             a, b = found[first], found[second]
             rects = [r for l, r in a.shapes + b.shapes if l == layer]
-            shared = grid_nodes(a.nodes) & grid_nodes(b.nodes)
+            shared = set(grid_nodes(a.nodes)) & set(grid_nodes(b.nodes))
             if layer == "Via1":
                 if not shared or gap > 0:
                     apart.add(pair)
@@ -521,17 +523,18 @@ class Board:
         self.clash = clash
         self.at_node = at_node
         self.chosen = {}
+        self.access = {}
         self.fixed_owner = {}
         for shape in problem.fixed:
             for node in shape.nodes:
                 self.fixed_owner[node] = shape.net
 
-        # Every contact row of a diffusion column, and the gate row over each
+        # Every grid row over a diffusion column, and the gate row over each
         # gate, is held for its own net, so no other net's wire can take a
         # terminal's way in before that terminal is routed.
         self.held = {}
         for column in problem.columns:
-            for j in column.rows:
+            for j in column.under or column.rows:
                 self.held[("M1", column.track, j)] = column.net
         for gate in problem.gates:
             self.held[("M1", gate.track, problem.grid.gate_row)] = gate.net
@@ -665,6 +668,14 @@ def add_job(model, problem, board, job, tag=""):
             for node in grid_nodes(found[number].nodes):
                 if node[0] == "M1":
                     pads_at.setdefault(node, []).append(number)
+    held_pads = set()
+    for group in job.groups:
+        for number in board.access.get(group.node, ()):
+            held_pads.add(found[number].nodes[0])
+
+    # a contact drawn for a terminal stands on a wire of its net
+    for node in sorted(held_pads):
+        model.Add(wires_at(node) >= 1)
 
     # a via, pin or contact stands on a wire of its net
     for number, var in use.items():
@@ -685,7 +696,7 @@ def add_job(model, problem, board, job, tag=""):
             contacts.setdefault(found[number].ends[0], []).append(number)
     need = {column.row + str(column.track): column.need for column in problem.columns}
     for group in job.groups:
-        if group.node[0] not in ("gate", "col"):
+        if group.node[0] not in ("gate", "col") or group.node in board.access:
             continue
         options = contacts.get(group.node, [])
         if not options:
@@ -720,7 +731,7 @@ def add_job(model, problem, board, job, tag=""):
             continue
         ends = []
         for node in element.nodes:
-            pads = [use[n] for n in pads_at.get(node, [])]
+            pads = [use[n] for n in pads_at.get(node, [])] + ([1] if node in held_pads else [])
             if not pads:
                 break
             ends.append(pads)
@@ -768,6 +779,8 @@ def add_job(model, problem, board, job, tag=""):
     for group in job.groups:
         for member in group.members:
             flow_link((group.node, member), None, f"g_{group.node}_{member}")
+        for number in board.access.get(group.node, ()):
+            flow_link((group.node, found[number].nodes[0]), None, f"t_{found[number].key}")
     for node, terms in sorted(balance.items(), key=lambda item: str(item[0])):
         if node == supply[0]:
             model.Add(sum(terms) == -demand)
@@ -787,7 +800,7 @@ def add_job(model, problem, board, job, tag=""):
         model.AddExactlyOne(pads)
 
     for number, var in sorted(use.items()):
-        model.AddHint(var, number in maze(found, use, job, supply))
+        model.AddHint(var, number in maze(found, use, job, supply, board.apart_of, board.access))
 
     # wire length and via count, bounded per net
     groups = len(job.groups) + job.pin
@@ -812,12 +825,12 @@ def build(problem, board, jobs):
         for b in range(a + 1, len(jobs)):
             same = jobs[a].net == jobs[b].net
             for x, var in sorted(uses[a].items()):
-                others = set(board.clash.get(x, ())) | ({x} if not same else set())
+                others = set(board.clash.get(x, ())) | {x}
                 for y in sorted(others):
                     if y not in uses[b]:
                         continue
                     pair = (min(x, y), max(x, y))
-                    if same and pair not in rules_found.apart and pair not in rules_found.bridged:
+                    if same and x != y and pair not in rules_found.apart and pair not in rules_found.bridged:
                         continue
                     model.Add(var + uses[b][y] <= 1)
     return model, uses
@@ -830,10 +843,12 @@ def build(problem, board, jobs):
 COST = {"edge": 2, "drop": 2, "via": 6, "pin": 1, "gcon": 1, "dcon": 1}
 
 
-def maze(found, use, job, supply):
+def maze(found, use, job, supply, apart_of=None, access=None):
     """Elements of a tree that joins the terminals by shortest paths over
-    the elements a model may use. It only seeds the model, which proves or
-    mends it against every rule."""
+    the elements a model may use, each path kept clear of the pairs that may
+    not stand together with the tree so far. It only seeds the model, which
+    proves or mends it against every rule."""
+    access = access or {}
     key = id(use)
     if key in maze.cache:
         return maze.cache[key]
@@ -851,6 +866,8 @@ def maze(found, use, job, supply):
     for group in job.groups:
         for member in group.members:
             join(group.node, member, None)
+        for number in access.get(group.node, ()):
+            join(group.node, found[number].nodes[0], None)
 
     tree_nodes = {supply[0]}
     chosen = set()
@@ -872,6 +889,8 @@ def maze(found, use, job, supply):
                 step = 0 if number is None else COST[found[number].kind]
                 if number is not None and number in chosen:
                     step = 0
+                elif number is not None and apart_of and any(n in chosen for n in apart_of.get(number, ())):
+                    continue
                 total = cost + step
                 if other not in best or total < best[other][0]:
                     best[other] = (total, node, number)
@@ -920,26 +939,61 @@ def route(problem, log=None, limits=None, cell=""):
     # window, is routed first, and they follow it again. One that fails a
     # second time is routed together with those nets in one model. The
     # rip-ups are bounded by count.
+    try:
+        terminals = access(problem, board, log, cell, extra)
+    except RouteError as error:
+        proven(log, cell, "route", f"{grid.name}, contacts", str(error), limit)
+        return None
+    if terminals is None:
+        return None
+    for node, numbers in sorted(terminals.items(), key=lambda item: str(item[0])):
+        board.draw(numbers, board_net(problem, node))
+    board.access = dict(terminals)
+
+    # a ripped-up net takes back its first contacts where they are still free
+    def restore(job):
+        for item in job.groups:
+            numbers = terminals.get(item.node)
+            if numbers is None or item.node in board.access:
+                continue
+            if all(board.free_for(n, item.net) for n in numbers):
+                board.draw(numbers, item.net)
+                board.access[item.node] = numbers
+
     queue = first_order(jobs)
     drawn = []
     ripups = 0
     tries = {}
     failures = {}
 
+    # A job may move its own terminals' contacts: they are lifted while it
+    # is solved, and put back if it fails.
     def attempt(group):
         names = " + ".join(job.name for job in group)
         for job in group:
             tries[job.name] = tries.get(job.name, 0) + 1
         label = f"{grid.name}, {names}, try {tries[group[0].name]}"
+        lifted = {}
+        for job in group:
+            for item in job.groups:
+                if item.node in board.access:
+                    lifted[item.node] = (board.access.pop(item.node), item.net)
+                    board.erase(lifted[item.node][0])
+        solved = None
         try:
             model, uses = build(problem, board, group)
+            solver, stats = solve(model, cell, "route", label, log=log, **extra)
+            if stats.status == "OPTIMAL":
+                solved = [joined(found, job, board.access, [n for n, var in sorted(use.items())
+                                                            if solver.Value(var)])
+                          for job, use in zip(group, uses)]
         except RouteError as error:
             proven(log, cell, "route", label, str(error), limit)
-            return None
-        solver, stats = solve(model, cell, "route", label, log=log, repair_hint=True, **extra)
-        if stats.status != "OPTIMAL":
-            return None
-        return [sorted(n for n, var in use.items() if solver.Value(var)) for use in uses]
+        if solved is None:
+            for node, (numbers, net) in sorted(lifted.items(), key=lambda item: str(item[0])):
+                board.access[node] = numbers
+                board.draw(numbers, net)
+        return solved
 
     while queue:
         job = queue.pop(0)
@@ -956,6 +1010,8 @@ def route(problem, log=None, limits=None, cell=""):
         ripups += 1
         for other, numbers in victims:
             board.erase(numbers)
+        for other, _numbers in victims:
+            restore(other)
         drawn = [item for item in drawn if item not in victims]
         if failures[job.name] == 1:
             queue = [job] + [other for other, _numbers in victims] + queue
@@ -968,6 +1024,123 @@ def route(problem, log=None, limits=None, cell=""):
             board.draw(numbers, other.net)
             drawn.append((other, numbers))
     return routing_of(board)
+
+
+def joined(found, job, access, numbers):
+    """The elements of an answer that reach the job's terminals. Flow may
+    circle in a closed loop of wires that joins no terminal; such a piece
+    is dropped, which takes no shape from a piece that stays and so breaks
+    no rule."""
+    graph = {}
+
+    def join(a, b, number):
+        graph.setdefault(a, []).append((b, number))
+        graph.setdefault(b, []).append((a, number))
+
+    for number in numbers:
+        ends = found[number].ends
+        if ends[0] == ("pin",):
+            ends = (("pin", job.net), ends[1])
+        join(ends[0], ends[1], number)
+        if found[number].kind == "via":
+            join(found[number].nodes[0], found[number].nodes[1], number)
+    for group in job.groups:
+        for member in group.members:
+            join(group.node, member, None)
+        for number in access.get(group.node, ()):
+            join(group.node, found[number].nodes[0], None)
+
+    reached = set()
+    seen = set()
+    stack = [group.node for group in job.groups]
+    while stack:
+        node = stack.pop()
+        if node in seen:
+            continue
+        seen.add(node)
+        for other, number in graph.get(node, ()):
+            if number is not None:
+                reached.add(number)
+            stack.append(other)
+    return [number for number in numbers if number in reached]
+
+
+def board_net(problem, node):
+    return next(group.net for group in problem.groups if group.node == node)
+
+
+def access(problem, board, log, cell, extra):
+    """Contacts of every terminal, chosen together before any wire: a poly
+    contact per gate column and the stated contacts per diffusion column,
+    each with a free Metal1 wire at its node, none beside a contact of
+    another net."""
+    found = board.found
+    model = cp_model.CpModel()
+    net_of = {group.node: group.net for group in problem.groups}
+    need = {("col", column.row, column.track): column.need for column in problem.columns}
+
+    pick = {}
+    for number, element in enumerate(found):
+        if element.kind in ("dcon", "gcon") and element.ends[0] in net_of \
+                and board.free_for(number, net_of[element.ends[0]]):
+            pick[number] = model.NewBoolVar(f"{element.key}")
+    options = {}
+    for number in pick:
+        options.setdefault(found[number].ends[0], []).append(number)
+    for node in sorted(net_of, key=str):
+        if node[0] not in ("gate", "col"):
+            continue
+        if not options.get(node):
+            raise RouteError(f"{net_of[node]}: {node[0]} {node[-1]} has no room for a contact")
+        if node[0] == "gate":
+            model.AddExactlyOne(pick[n] for n in options[node])
+            continue
+        rows = {}
+        for n in options[node]:
+            rows.setdefault(found[n].key[3], []).append(pick[n])
+        for literals in rows.values():
+            model.AddAtMostOne(literals)
+        model.Add(sum(pick[n] for n in options[node]) >= need[node])
+
+    def net(number):
+        return net_of[found[number].ends[0]]
+
+    for number in sorted(pick):
+        for other in sorted(board.clash.get(number, ())):
+            if other not in pick or other <= number:
+                continue
+            pair = (number, other)
+            if net(number) != net(other) or pair in board.rules.apart:
+                model.Add(pick[number] + pick[other] <= 1)
+
+    # a way out: a Metal1 wire at the contact's node that no contact of
+    # another net stands beside
+    escapes = {}
+    for number in sorted(pick):
+        node = found[number].nodes[0]
+        ways = []
+        for edge in board.at_node.get(node, ()):
+            if found[edge].kind != "edge" or not found[edge].key[0].startswith("M1"):
+                continue
+            if not board.free_for(edge, net(number)):
+                continue
+            key = (edge, net(number))
+            if key not in escapes:
+                escapes[key] = model.NewBoolVar(f"escape_{found[edge].key}_{net(number)}")
+                for other in sorted(board.clash.get(edge, ())):
+                    if other in pick and net(other) != net(number):
+                        model.Add(escapes[key] + pick[other] <= 1)
+            ways.append(escapes[key])
+        model.Add(sum(ways) >= pick[number])
+
+    solver, stats = solve(model, cell, "route", f"{problem.grid.name}, contacts", log=log, **extra)
+    if stats.status != "OPTIMAL":
+        return None
+    chosen = {}
+    for number in sorted(pick):
+        if solver.Value(pick[number]):
+            chosen.setdefault(found[number].ends[0], []).append(number)
+    return chosen
 
 
 def routing_of(board):
