@@ -5,7 +5,7 @@
 SHELL   := /bin/bash
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-CELLS   := bl_inv_1 bl_tapmon bl_wellcap bl_pbbics
+CELLS   := bl_inv_1 bl_tapmon bl_wellcap
 SHEETS  := bl_inv_1
 LIB_TT  := bulksense_tt_1p20V_25C.lib
 LIB_SS  := bulksense_ss_1p08V_125C.lib
@@ -70,8 +70,10 @@ views: library
 # -----------------------------------------------------------------------------
 
 # the solver's layouts read back by code that does not import the solver
-check-layout: library
-	$(STAGE) $(PYTHON) -m bulksense.solver.checker --tapless bl_inv_1 --tapless bl_wellcap \
+TAPLESS := $(filter bl_inv_1 bl_wellcap,$(CELLS))
+
+check-layout: layouts
+	$(STAGE) $(PYTHON) -m bulksense.solver.checker $(TAPLESS:%=--tapless %) \
 	    $(CELLS:%=build/gds/%.gds)
 
 validate:

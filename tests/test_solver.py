@@ -289,3 +289,80 @@ def test_finger_too_wide_fails_the_build(tmp_path, capsys, monkeypatch):
     status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), "bl_inv_1"])
     assert status == 1
     assert "w=965 nm does not split into fingers of at most 960 nm" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Stated width and crossing count
+# -----------------------------------------------------------------------------
+
+def test_stated_width_below_the_bound_is_refused():
+    from bulksense.solver.generate import GenerateError, generate
+    recipe = copy.deepcopy(RECIPES["bl_inv_1"])
+    recipe.stated_sites = 2
+    with pytest.raises(GenerateError, match="stated width of 2 sites is below the proven lower bound of 3 sites"):
+        generate(recipe)
+
+
+def test_stated_width_logs_the_bound():
+    from bulksense.solver.generate import generate
+    recipe = copy.deepcopy(RECIPES["bl_inv_1"])
+    recipe.stated_sites = 4
+    solution = generate(recipe)
+    assert solution.width == 4 * rules.SITE_WIDTH
+    first = solution.stats[0]
+    assert first.status == "INFEASIBLE" and first.case.startswith("2 sites (lower bound")
+
+
+def crossing_case(nets):
+    from bulksense.solver import route as R
+    grid = G.make_grid(8 * rules.SITE_WIDTH, 0, island=False)
+    found = R.elements(grid)
+    rules_found = R.conflicts(found, [])
+    jobs = []
+    for index in range(nets):
+        net = f"n{index}"
+        groups = (R.Group(net, ("gate", 1), (), (1,)), R.Group(net, ("gate", 5), (), (5,)))
+        jobs.append(R.Job(net, groups, False, 0, 6))
+    problem = R.Problem(grid, [job.net for job in jobs], [], [], set())
+    return R.crossing_shortfall(problem, found, rules_found, jobs), grid
+
+
+def test_crossing_count_takes_as_many_nets_as_rows():
+    from bulksense.solver import route as R
+    _none, grid = crossing_case(0)
+    rows = len(grid.ys) + R.m2_capacity(grid.ys, range(len(grid.ys)))
+    assert rows == 13
+    shortfall, _grid = crossing_case(rows)
+    assert shortfall is None
+
+
+def test_crossing_count_refuses_one_net_more():
+    shortfall, _grid = crossing_case(14)
+    cut, nets, rows = shortfall
+    assert (cut, len(nets), rows) == (1, 14, 13)
+
+
+def test_crossed_cut_is_a_logged_proof():
+    from bulksense.solver import route as R
+    from bulksense.solver.policy import Log
+    grid = G.make_grid(8 * rules.SITE_WIDTH, 0, island=False)
+    groups, nets = [], []
+    for index in range(14):
+        net = f"n{index}"
+        nets.append(net)
+        groups += [R.Group(net, ("gate", 1), (), (1,)), R.Group(net, ("gate", 5), (), (5,))]
+    problem = R.Problem(grid, nets, groups, [], set())
+    log = Log()
+    assert R.route(problem, log=log, cell="crossing") is None
+    assert log[-1].status == "INFEASIBLE"
+    assert "crossing count: 14 nets cross between tracks 1 and 2, 13 rows free" in log[-1].case
+
+
+def test_metal2_rows_keep_their_pitch():
+    from bulksense.solver import route as R
+    ys = G.ROWS
+    # adjacent rows stand 0.34 um apart, under the Metal2 pitch of 0.41 um
+    assert R.m2_capacity(ys, [1, 2]) == 1
+    assert R.m2_capacity(ys, [2, 1]) == 1
+    assert R.m2_capacity(ys, [0, 2]) == 2
+    assert R.m2_capacity(ys, []) == 0

@@ -93,7 +93,7 @@ def model_size(model):
 
 
 def solve(model, cell, stage, case="", limit=LIMIT, conflicts=None, log=None, fixed_search=False,
-          repair_hint=False):
+          hint_search=False):
     """Solve a satisfaction model; OPTIMAL or INFEASIBLE, else SolveError."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = WORKERS
@@ -101,10 +101,10 @@ def solve(model, cell, stage, case="", limit=LIMIT, conflicts=None, log=None, fi
     solver.parameters.max_deterministic_time = limit
     if conflicts is not None:
         solver.parameters.max_number_of_conflicts = conflicts
-    # A routing model is seeded by a maze route that may break a rule. The
-    # solver mends such a hint instead of following it into a dead end.
-    if repair_hint:
-        solver.parameters.repair_hint = True
+    # A routing model is seeded by a maze route. Searching from that hint
+    # closed every routing model that the default search left undecided.
+    if hint_search:
+        solver.parameters.search_branching = cp_model.HINT_SEARCH
     if fixed_search:
         solver.parameters.search_branching = cp_model.FIXED_SEARCH
     status = solver.Solve(model)

@@ -161,12 +161,16 @@ def gate_contacts(grid, gates):
                 continue
             x = grid.xs[track]
             node = ("M1", track, grid.gate_row)
-            metal = centred(x, y, G.M1_WIDTH // 2, G.CONT // 2 + rules.nm("M1.c1"))
             bar = (min(x - pad // 2, gate.left), y - pad // 2,
                    max(x + pad // 2, gate.right), y + pad // 2)
             cut = centred(x, y, G.CONT // 2, G.CONT // 2)
-            found.append(Element(("gcon", gate.track, track), "gcon", (("gate", gate.track), node),
-                                 (node,), (("Metal1", metal), ("GatPoly", bar), ("Cont", cut))))
+            for orient in ORIENTS:
+                cap = G.CONT // 2 + rules.nm("M1.c1")
+                metal = centred(x, y, G.M1_WIDTH // 2, cap) if orient == "v" else \
+                    centred(x, y, cap, G.M1_WIDTH // 2)
+                found.append(Element(("gcon", gate.track, track, orient), "gcon",
+                                     (("gate", gate.track), node), (node,),
+                                     (("Metal1", metal), ("GatPoly", bar), ("Cont", cut))))
     return found
 
 
@@ -218,19 +222,6 @@ class Cleanliness:
             region.merge()
             self.seen[key] = region.space_check(G.SPACE[layer]).is_empty()
         return self.seen[key]
-
-
-def near(shapes_a, shapes_b, layer):
-    least = None
-    for layer_a, rect_a in shapes_a:
-        if layer_a != layer:
-            continue
-        for layer_b, rect_b in shapes_b:
-            if layer_b != layer:
-                continue
-            gap = distance(rect_a, rect_b)
-            least = gap if least is None else min(least, gap)
-    return least
 
 
 def grid_nodes(nodes):
@@ -540,7 +531,8 @@ class Board:
             self.held[("M1", gate.track, problem.grid.gate_row)] = gate.net
         for node in self.fixed_owner:
             self.held.pop(node, None)
-        self.owner = {**self.held, **self.fixed_owner}
+        self.static_owner = {**self.held, **self.fixed_owner}
+        self.owner = dict(self.static_owner)
 
         # each element's pair rules, so a model reads only its own
         self.apart_of = {}
@@ -568,11 +560,17 @@ class Board:
             for node in grid_nodes(self.found[number].nodes):
                 self.owner[node] = net
 
-    def free_for(self, number, net):
-        """Whether an element may still be drawn on a net."""
-        if number in self.chosen or number in self.rules.banned:
+    def free_for(self, number, net, drawn=True):
+        """Whether an element may still be drawn on a net; with drawn
+        false, as if no net's wires were drawn yet."""
+        if number in self.rules.banned:
             return False
         if number in self.rules.only and net not in self.rules.only[number]:
+            return False
+        if not drawn:
+            return all(self.static_owner.get(node, net) == net
+                       for node in grid_nodes(self.found[number].nodes))
+        if number in self.chosen:
             return False
         for node in grid_nodes(self.found[number].nodes):
             if self.owner.get(node, net) != net:
@@ -591,17 +589,13 @@ def columns_of(element):
     return {node[1] for node in element.nodes if node[0] in ("M1", "M2")}
 
 
-def add_job(model, problem, board, job, tag=""):
-    """Variables and rules of one job in a model; its element variables."""
-    found = board.found
-    grid = problem.grid
+def candidates(board, job, drawn=True):
+    """Elements a job may draw in its window."""
     net = job.net
     gate_tracks = {group.node[1] for group in job.groups if group.node[0] == "gate"}
     column_keys = {group.node[1:] for group in job.groups if group.node[0] == "col"}
-
-    # element variables
-    use = {}
-    for number, element in enumerate(found):
+    out = []
+    for number, element in enumerate(board.found):
         cols = columns_of(element)
         if cols and not all(job.low <= col <= job.high for col in cols):
             continue
@@ -613,9 +607,40 @@ def add_job(model, problem, board, job, tag=""):
             continue
         if element.kind == "dcon" and element.key[1:3] not in column_keys:
             continue
-        if not board.free_for(number, net):
-            continue
-        use[number] = model.NewBoolVar(f"{tag}{element.key}")
+        if board.free_for(number, net, drawn):
+            out.append(number)
+    return out
+
+
+def supply_of(job):
+    supply = [group.node for group in job.groups]
+    if job.pin:
+        supply.append(("pin", job.net))
+    return supply
+
+
+def blockers(board, job):
+    """Numbers drawn on other nets that stand in the way of the route the
+    job would take on an empty board."""
+    path = maze(board.found, candidates(board, job, drawn=False), job, supply_of(job),
+                board.apart_of, board.access)
+    found = set()
+    for number in path:
+        for other in sorted(board.clash.get(number, set()) | {number}):
+            if board.chosen.get(other, job.net) != job.net:
+                found.add(other)
+    return found
+
+
+def add_job(model, problem, board, job, tag="", prefer=None):
+    """Variables and rules of one job in a model; its element variables."""
+    found = board.found
+    grid = problem.grid
+    net = job.net
+
+    # element variables
+    use = {number: model.NewBoolVar(f"{tag}{found[number].key}")
+           for number in candidates(board, job)}
 
     def used(number):
         if number in use:
@@ -744,16 +769,14 @@ def add_job(model, problem, board, job, tag=""):
             model.Add(var <= sum(use[n] for n in neighbours))
 
     # connectivity: a flow from the first terminal to every other
-    supply = [group.node for group in job.groups]
-    if job.pin:
-        supply.append(("pin", net))
+    supply = supply_of(job)
     demand = len(supply) - 1
     balance = {}
     links = {}
     for number in use:
         element = found[number]
         if element.kind in ("edge", "drop", "via", "pin", "gcon", "dcon"):
-            key = element.key[:3] if element.kind == "via" else \
+            key = element.key[:3] if element.kind in ("via", "gcon") else \
                 element.key[:4] if element.kind == "dcon" else element.key
             links.setdefault(key, []).append(number)
 
@@ -799,8 +822,9 @@ def add_job(model, problem, board, job, tag=""):
             raise RouteError(f"no place for a pin of {net}")
         model.AddExactlyOne(pads)
 
+    path = set(prefer) if prefer else maze(found, list(use), job, supply, board.apart_of, board.access)
     for number, var in sorted(use.items()):
-        model.AddHint(var, number in maze(found, use, job, supply, board.apart_of, board.access))
+        model.AddHint(var, number in path)
 
     # wire length and via count, bounded per net
     groups = len(job.groups) + job.pin
@@ -814,12 +838,14 @@ def add_job(model, problem, board, job, tag=""):
     return use
 
 
-def build(problem, board, jobs):
+def build(problem, board, jobs, prefer=None):
     """One model for one or more jobs. Jobs of different nets never stand
     beside each other; jobs of one net keep apart wherever their shapes
     would need a bridge between them."""
     model = cp_model.CpModel()
-    uses = [add_job(model, problem, board, job, f"{index}_") for index, job in enumerate(jobs)]
+    prefer = prefer or {}
+    uses = [add_job(model, problem, board, job, f"{index}_", prefer.get(job.name))
+            for index, job in enumerate(jobs)]
     rules_found = board.rules
     for a in range(len(jobs)):
         for b in range(a + 1, len(jobs)):
@@ -849,9 +875,6 @@ def maze(found, use, job, supply, apart_of=None, access=None):
     not stand together with the tree so far. It only seeds the model, which
     proves or mends it against every rule."""
     access = access or {}
-    key = id(use)
-    if key in maze.cache:
-        return maze.cache[key]
     graph = {}
 
     def join(a, b, number):
@@ -904,11 +927,7 @@ def maze(found, use, job, supply, apart_of=None, access=None):
                 chosen.add(number)
             tree_nodes.add(node)
             node = previous
-    maze.cache = {key: chosen}
     return chosen
-
-
-maze.cache = {}
 
 
 def route(problem, log=None, limits=None, cell=""):
@@ -968,7 +987,7 @@ def route(problem, log=None, limits=None, cell=""):
 
     # A job may move its own terminals' contacts: they are lifted while it
     # is solved, and put back if it fails.
-    def attempt(group):
+    def attempt(group, prefer=None):
         names = " + ".join(job.name for job in group)
         for job in group:
             tries[job.name] = tries.get(job.name, 0) + 1
@@ -981,8 +1000,8 @@ def route(problem, log=None, limits=None, cell=""):
                     board.erase(lifted[item.node][0])
         solved = None
         try:
-            model, uses = build(problem, board, group)
-            solver, stats = solve(model, cell, "route", label, log=log, **extra)
+            model, uses = build(problem, board, group, prefer)
+            solver, stats = solve(model, cell, "route", label, log=log, hint_search=True, **extra)
             if stats.status == "OPTIMAL":
                 solved = [joined(found, job, board.access, [n for n, var in sorted(use.items())
                                                             if solver.Value(var)])
@@ -1003,8 +1022,11 @@ def route(problem, log=None, limits=None, cell=""):
             drawn.append((job, found_numbers[0]))
             continue
         failures[job.name] = failures.get(job.name, 0) + 1
-        victims = [(other, numbers) for other, numbers in drawn
-                   if any(job.low <= col <= job.high for n in numbers for col in columns_of(found[n]))]
+        blocking = blockers(board, job)
+        victims = [(other, numbers) for other, numbers in drawn if blocking & set(numbers)]
+        if not victims:
+            victims = [(other, numbers) for other, numbers in drawn
+                       if any(job.low <= col <= job.high for n in numbers for col in columns_of(found[n]))]
         if not victims or ripups >= RIPUPS:
             return None
         ripups += 1
@@ -1016,8 +1038,9 @@ def route(problem, log=None, limits=None, cell=""):
         if failures[job.name] == 1:
             queue = [job] + [other for other, _numbers in victims] + queue
             continue
+        # the nets taken up keep their last routing as the model's hint
         group = [job] + [other for other, _numbers in victims]
-        solved = attempt(group)
+        solved = attempt(group, {other.name: numbers for other, numbers in victims})
         if solved is None:
             return None
         for other, numbers in zip(group, solved):
@@ -1065,6 +1088,9 @@ def joined(found, job, access, numbers):
     return [number for number in numbers if number in reached]
 
 
+ACCESS_ORIENT = {"dcon": "v", "gcon": "h"}
+
+
 def board_net(problem, node):
     return next(group.net for group in problem.groups if group.node == node)
 
@@ -1079,10 +1105,15 @@ def access(problem, board, log, cell, extra):
     net_of = {group.node: group.net for group in problem.groups}
     need = {("col", column.row, column.track): column.need for column in problem.columns}
 
+    # Contacts keep their Metal1 end caps along the diffusion column and
+    # along the gate row, so they leave the tracks between them free.
     pick = {}
     for number, element in enumerate(found):
-        if element.kind in ("dcon", "gcon") and element.ends[0] in net_of \
-                and board.free_for(number, net_of[element.ends[0]]):
+        if element.kind not in ("dcon", "gcon") or element.ends[0] not in net_of:
+            continue
+        if element.key[-1] != ACCESS_ORIENT[element.kind]:
+            continue
+        if board.free_for(number, net_of[element.ends[0]]):
             pick[number] = model.NewBoolVar(f"{element.key}")
     options = {}
     for number in pick:
