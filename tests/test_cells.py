@@ -101,10 +101,11 @@ def test_lef_writer_refuses_label_off_pin(built, tmp_path):
         lef.abstract(RECIPES["bl_inv_1"], broken)
 
 
-def test_lef_inner_metal_is_obstruction(built):
+def test_lef_ports_take_the_whole_inverter(built):
+    # every net of the inverter is a port, so its ports hold all its metal
     _gds, lef_path = built["bl_inv_1"]
     text = lef_path.read_text()
-    assert "  OBS" in text
+    assert "  OBS" not in text
     assert text.count("  PIN ") == len(RECIPES["bl_inv_1"].ports)
 
 

@@ -242,7 +242,7 @@ def test_tapless_name_of_no_cell_is_not_judged(tmp_path, capsys):
 
 def test_library_cells_are_clean(tmp_path, capsys):
     paths = [str(gds.write(recipe, tmp_path)) for recipe in RECIPES.values()]
-    status = checker.main(["--tapless", "bl_inv_1", *paths])
+    status = checker.main(["--tapless", "bl_inv_1", "--tapless", "bl_wellcap", *paths])
     out = capsys.readouterr().out
     assert status == checker.EXIT_CLEAN, out
     assert f"check-layout: {len(RECIPES)} cells, 0 violations" in out

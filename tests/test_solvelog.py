@@ -275,7 +275,8 @@ def test_fault_build_closes_every_solve_within_half_its_limit(root, tmp_path, pa
 # Hash seed
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["bl_inv_1"])
+# bl_pbbics, the cell with the largest models, joins this list once it routes
+@pytest.mark.parametrize("cell", ["bl_inv_1", "bl_wellcap"])
 def test_hash_seed_changes_no_solve_and_no_gds(root, tmp_path, build_layouts, cell):
     logs, layouts = [], []
     for seed in ("1", "2"):

@@ -286,9 +286,9 @@ def test_extracted_against_oxide_times_drawn_gate_area(extracted, tmp_path):
 
 # The extracted cards carry pre_layout=0, which takes off the gate overlap
 # that stands in for wiring on the schematic's cards (about 1.3 fF), and the
-# extracted wiring capacitance from VNW adds about 1.4 fF. The band is 5 %,
-# below either term alone, so losing one of them fails.
-SCHEMATIC_BAND = 0.05
+# extracted wiring capacitance from VNW adds about 1.4 fF. The band is 3 %,
+# below either term alone on the drawn cell, so losing one of them fails.
+SCHEMATIC_BAND = 0.03
 
 
 def test_extracted_against_the_schematic(extracted, tmp_path):

@@ -1038,11 +1038,26 @@ def route(problem, log=None, limits=None, cell=""):
         if failures[job.name] == 1:
             queue = [job] + [other for other, _numbers in victims] + queue
             continue
-        # the nets taken up keep their last routing as the model's hint
+        # The nets taken up keep their last routing as the model's hint. A
+        # joint model proven infeasible takes up every net in the window
+        # once more before the width is given up.
         group = [job] + [other for other, _numbers in victims]
         solved = attempt(group, {other.name: numbers for other, numbers in victims})
         if solved is None:
-            return None
+            wider = [(other, numbers) for other, numbers in drawn
+                     if any(job.low <= col <= job.high for n in numbers for col in columns_of(found[n]))]
+            if not wider:
+                return None
+            for other, numbers in wider:
+                board.erase(numbers)
+            for other, _numbers in wider:
+                restore(other)
+            drawn = [item for item in drawn if item not in wider]
+            victims = victims + wider
+            group = [job] + [other for other, _numbers in victims]
+            solved = attempt(group, {other.name: numbers for other, numbers in victims})
+            if solved is None:
+                return None
         for other, numbers in zip(group, solved):
             board.draw(numbers, other.net)
             drawn.append((other, numbers))
