@@ -5,7 +5,7 @@ bulksense design review
 1 Basis
 =======
 
-The plan of the library (the architecture) has been checked against the specification three times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
+The plan of the library (the architecture) has been checked against the specification three times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
 
 The library is built in the order of the architecture, section 11. The parts named in the tables below are listed here.
 
@@ -29,18 +29,21 @@ The library is built in the order of the architecture, section 11. The parts nam
      - the sensor and its benches
      - built in schematic (bl_pbbics, bl_wellcap, the ten-inverter chain and the fifty-inverter bank); the 50 ps row misses one strike at ss
    * - 5
+     - the solver's grid and routing for cells of the sensor's size, bl_pbbics and bl_wellcap drawn
+     - built for bl_wellcap, with bl_inv_1 and bl_tapmon solved again; bl_pbbics places at its stated width but its routing does not close, and neither does the latch slice's
+   * - 6
      - the first routed block
      - not built
-   * - 6
+   * - 7
      - the DICE flip-flop and its critical-charge study
      - not built
-   * - 7
+   * - 8
      - the shift register in the block
      - not built
-   * - 8
+   * - 9
      - the full strike study
      - not built
-   * - 9
+   * - 10
      - the second stage of cells and the fast corner
      - not built
 
@@ -261,3 +264,42 @@ The findings on the sensor's sensing window are given below with the project's f
      - The DICE flip-flop and the shift register come before the drawn strike structures.
      - The order of the parts in section 1.
 
+6 Review of the solver's grid and slices
+========================================
+
+The findings on the solver's grid and slices are given below with the project's fix and the test or run that covers each. The solver's document is doc/solver.rst, cited here by section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - A PMOS gate stopped at its end cap leaves a 0.03 um notch under the gate row's poly pad, against Gat.b, so the sensor's long PMOS gates and bl_wellcap's PMOS find no poly contact. The reader refused the sensor's CDL, whose devices are X instances.
+     - blocks
+     - Only a long NMOS gate whose end cap clears the pads by Gat.b stops there and reaches the gate row by a 0.13 um neck; every other gate keeps its poly to the gate row. The reader takes X instances of the kit's sg13_lv models. Contacts are chosen one per grid row, wide fingers split and short columns grow a dogbone (solver, section 2).
+     - tests/test_grid_cases.py: a contacted PMOS of L 0.5 and 2 um, a split finger, three necks and a dogbone built by the solver and clean in check-layout, and one grid step past each rule they touch reported. tests/test_solver.py reads the committed cells/bl_pbbics.cdl. bl_wellcap passes signoff's drc, abutment, lvs, pex, lef and original.
+   * - G2
+     - With DICE pair members at opposite ends, twelve nets cross every cut between the ends, against five Metal2 rows per row height, so a Metal2 join is infeasible at every width.
+     - blocks (bl_dice_dfrbp_1)
+     - The routing has no join: each net is one model on Metal1 and Metal2, and the nets that must cross each cut are counted against its free Metal1 and Metal2 rows before any model, a shortfall being a count proof. The placement bounds the nets crossing each boundary by five.
+     - tests/test_solver.py: a cut with one net more than its 13 free rows is refused with its reason, and one with exactly 13 is accepted. The 52-device case placed with its pair members on opposite halves has 12 nets across its busiest cut and is not refused (solver, section 8); the flip-flop's own Metal1 channel waits for the flip-flop.
+   * - G3
+     - The search of the total wire count after a routing is found ends UNKNOWN on larger cells, and the spacing fault leaves bl_inv_1 with no layout, so a fault build that names it writes no GDS.
+     - blocks
+     - No solve searches a total; each model takes its first routing under its per-net bounds. The spacing fault's build names bl_wellcap alone, which still builds and shows the fault.
+     - tests/test_solvelog.py reads the solve log of the clean build and of the spacing fault's build, every solve within half its limit; tests/test_faults.py shows that the fault moves bl_wellcap and leaves bl_inv_1 with no layout; both spacing fault entries are caught by signoff's faults check.
+   * - G4
+     - Routing models at about 5 s of one core per unit of work would cost 39 to 52 core-minutes for ten models at half the limit, against 5 core-minutes for the layout stage.
+     - degrades (CI time)
+     - The work of every solve and each cell's total are logged and printed, and the layout stage is budgeted at 20 core-minutes. The library's models are small: its whole layout stage took 2.4 s of wall time.
+     - The layout stage's printed time in CI and in the two-core rehearsal (doc/risks.rst, section 2.2).
+   * - G5
+     - Slicing the sensor by function gives 87 sites, wider than the whole cell's bound, because the PMOS row over a long NMOS gate can no longer hold other devices.
+     - degrades (area)
+     - The whole cell is placed once, with the neck freeing the PMOS row over long NMOS gates; the recipe states 82 sites against a lower bound of 79.
+     - The sensor's placement at 82 sites in the solver's log (solver, section 8). Its routing does not close yet (todo:cell:bl_pbbics).

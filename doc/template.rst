@@ -65,11 +65,27 @@ PMOS Activ       2.06 up, at most 3.30   NW.c inside the NWell band, pSD.i insid
 Gate row         1.70                    Cnt.e from both rows of Activ
 ===============  ======================  ==========================================================
 
-A finger wider than the NMOS row allows from 0.60 um is lowered, down to 0.48 um. A wider finger must be split.
+A finger wider than the NMOS row allows from 0.60 um is lowered, down to 0.48 um. A wider finger is split by the solver's netlist reader.
+
+5 Tapped cells
+==============
+
+A cell that stands in an ordinary row beside kit cells, as bl_pbbics does, ties its own wells as the kit cells do: its NWell is at VDD, its NMOS bodies are on VSS and its PMOS bodies on VDD, and it carries no bulk track. Its ties run under both rails over the full cell width, as given below.
+
+===================  ======  ============  =========================================================
+Item                 Layer   y (um)        x
+===================  ======  ============  =========================================================
+Substrate tie strip  Activ   -0.15, 0.15   0 to W, so that it meets a kit neighbour's strip
+Substrate contacts   Cont    -0.08, 0.08   0.16 + 0.48 k um, one in the middle of each site
+NWell tie strip      Activ   3.63, 3.93    0 to W, inside the NWell band (NW.e)
+NWell contacts       Cont    3.70, 3.86    0.16 + 0.48 k um
+===================  ======  ============  =========================================================
+
+The contacts follow the kit's own pattern, measured on every kit cell (the nearest stands 0.16 um from a side), so two tapped cells, or a tapped cell and a kit cell, meet with 0.32 um between contacts. The strips run to the sides: a strip kept 0.105 um short of a side would stand only 0.105 um from a kit neighbour's full-width strip, against Act.b. A tapped cell must not abut an island cell, whose NWell is on VNW; bl_wellbreak stands between them.
 
 Every layer keeps a least distance from the cell sides, so that a cell abuts its mirror image and the kit cells whose shapes come nearest their sides (Activ 0.11 um, GatPoly and Metal1 0.105 um). The distances are Activ 0.105 um, GatPoly and Metal1 0.09 um, and Metal2 0.105 um.
 
-5 Source of the values
+6 Source of the values
 ======================
 
 The values above are held in the rule module (bulksense/rules.py), and the generator takes them from there only. The kit values are re-read from the kit's LEF and GDS by the unit tests, so a change of kit release is caught by a failing test.

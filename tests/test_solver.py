@@ -366,3 +366,31 @@ def test_metal2_rows_keep_their_pitch():
     assert R.m2_capacity(ys, [2, 1]) == 1
     assert R.m2_capacity(ys, [0, 2]) == 2
     assert R.m2_capacity(ys, []) == 0
+
+
+# -----------------------------------------------------------------------------
+# Sensor
+# -----------------------------------------------------------------------------
+
+def test_sensor_cdl_reads_as_committed():
+    from bulksense.cells import UNROUTED
+    recipe = UNROUTED["bl_pbbics"]
+    netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, widest=WIDEST)
+    assert len(netlist.devices) == 28
+    split = {device.name: device.fingers for device in netlist.devices if device.fingers > 1}
+    assert split == {"XM1": 2, "XM2": 2, "XM7": 2, "XM9": 2, "XM18": 2, "XM19": 2}
+    assert sum(device.fingers for device in netlist.devices) == 34
+
+
+def test_sensor_places_at_its_stated_width():
+    from bulksense.cells import UNROUTED
+    recipe = UNROUTED["bl_pbbics"]
+    netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, widest=WIDEST)
+    assert least_sites(P.tracks_needed(netlist)) == 79
+    grid = G.make_grid(recipe.stated_sites * rules.SITE_WIDTH, 0, island=False)
+    log = Log()
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), log=log, limits={"limit": LIMIT / 2})
+    assert placement is not None
+    assert all(stats.work <= LIMIT / 2 for stats in log)
+    necked = sorted(device.name for device in netlist.devices if P.is_necked(device))
+    assert necked == ["XM17", "XM24", "XM5"]
