@@ -22,6 +22,7 @@ from bulksense.solver import netlist as N
 from bulksense.solver.generate import WIDEST
 from bulksense.solver.place import is_necked
 from bulksense.writers import gds, lef
+from test_checker import write_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -533,19 +534,6 @@ def test_garbled_case_fails(tmp_path):
 # -----------------------------------------------------------------------------
 # Seam between two wires
 # -----------------------------------------------------------------------------
-
-def write_cell(folder, name, boxes, texts):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for layer, box in boxes:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(*box))
-    for layer, text, x, y in texts:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, db.Trans(x, y)))
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
 
 def wire(x, length=1000):
     return ("Metal1", (x - G.M1_WIDTH // 2, 0, x + G.M1_WIDTH // 2, length))
