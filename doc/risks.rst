@@ -37,7 +37,7 @@ The plan names open questions that are settled by the first part of the work tha
      - Not met yet.
    * - CI time on 2 cores
      - every part
-     - Met for the first cells, the solver, the characteriser and the strike structures in schematic (1814.3 s), see 2.2. The rehearsal is run again at each step of the plan.
+     - Met for the first cells, the solver's new grid, the characteriser and the strike structures in schematic (1290.3 s), see 2.2. The rehearsal is run again at each step of the plan.
 
 2 Outcomes
 ==========
@@ -52,21 +52,21 @@ The extracted netlist holds no capacitance between the NWell and the substrate, 
 2.2 CI time on 2 cores
 ----------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 1814.3 s once the strike structures were judged on their schematics (commit 030c490), against the limit of 60 minutes. It had taken 81.7 s for the first cells, 200.6 s once the solver drew them (commit 9a2c491) and 411.0 s once the first cells were characterised at tt and ss (commit 3f94a0c). The stages took the wall times below in the latest run.
+``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 1290.3 s with exit 0 at commit 0f5b284, once the solver's new grid drew bl_wellcap and solved bl_inv_1 and bl_tapmon again, against the limit of 60 minutes. The same run on 8 cores at commit f4a19e6 took 371.9 s. The two-core rehearsal had taken 81.7 s for the first cells, 200.6 s once the solver drew them (commit 9a2c491), 411.0 s once the first cells were characterised at tt and ss (commit 3f94a0c) and 1814.3 s once the strike structures were judged on their schematics (commit 030c490). The stages took the wall times below in the latest run.
 
 =========================================================  ==========
 Stage                                                      Wall (s)
 =========================================================  ==========
-validate, both configurations and both limits files        5.7
-Python environment                                         37.0
-layouts                                                    3.1
-extract                                                    2.3
-liberty, tt and ss                                         37.5
-verilog and datasheets                                     2.1
-check-layout                                               0.4
-unit tests, one kit deck call, the listed solver miss      121.3
-signoff run of the library, with both planted faults       215.7
-signoff run of the strike structures                       1389.0
+validate, both configurations and both limits files        2.9
+Python environment                                         21.4
+layouts                                                    1.7
+extract                                                    1.5
+liberty, tt and ss                                         20.7
+verilog and datasheets                                     1.2
+check-layout                                               0.2
+unit tests, one kit deck call, the listed solver miss      147.8
+signoff run of the library, with both planted faults       35.9
+signoff run of the strike structures                       1057.0
 =========================================================  ==========
 
 The strike structures take three quarters of the time. Their benches printed 45.5 core-minutes in that run, most of it the ten-inverter chain's detection at tt and ss (366 ngspice runs at each), and the 8-core CI run at commit fe5f988 spent 516.8 s in this stage (bulksense sensor study, section 9).
