@@ -339,7 +339,8 @@ def test_crossing_count_takes_as_many_nets_as_rows():
 def test_crossing_count_refuses_one_net_more():
     shortfall, _grid = crossing_case(14)
     cut, nets, rows = shortfall
-    assert (cut, len(nets), rows) == (1, 14, 13)
+    # the gates' poly contacts may stand one track toward each other
+    assert (cut, len(nets), rows) == (2, 14, 13)
 
 
 def test_crossed_cut_is_a_logged_proof():
@@ -355,7 +356,25 @@ def test_crossed_cut_is_a_logged_proof():
     log = Log()
     assert R.route(problem, log=log, cell="crossing") is None
     assert log[-1].status == "INFEASIBLE"
-    assert "crossing count: 14 nets cross between tracks 1 and 2, 13 rows free" in log[-1].case
+    assert "crossing count: 14 nets cross between tracks 2 and 3, 13 rows free" in log[-1].case
+
+
+def test_gate_and_drain_a_track_apart_need_no_crossing():
+    from bulksense.solver import route as R
+    gate = R.Group("D", ("gate", 1), (), (1,))
+    drain = R.Group("D", ("col", "N", 2), (), (2,))
+    assert R.reach(gate) == (0, 2) and R.reach(drain) == (2, 2)
+    _none, grid = crossing_case(0)
+    found = R.elements(grid)
+    problem = R.Problem(grid, ["D", "E"], [], [], set())
+    jobs = [R.Job("D", (gate, drain), False, 0, 4)]
+    assert R.crossing_shortfall(problem, found, R.conflicts(found, []), jobs) is None
+    # fourteen nets with columns on either side of a cut do cross it
+    jobs = [R.Job(f"e{index}", (R.Group(f"e{index}", ("col", "N", 2), (), (2,)),
+                                R.Group(f"e{index}", ("col", "P", 4), (), (4,))), False, 0, 6)
+            for index in range(14)]
+    cut, nets, rows = R.crossing_shortfall(problem, found, R.conflicts(found, []), jobs)
+    assert (cut, len(nets), rows) == (2, 14, 13)
 
 
 def test_metal2_rows_keep_their_pitch():

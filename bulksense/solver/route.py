@@ -16,8 +16,10 @@ from bulksense.solver.policy import LIMIT, proven, solve
 # tracks a net may stray beyond the columns of its terminals
 WINDOW = 2
 
-# rip-ups of a cell's routing before a width is given up
+# rip-ups of one routing (a width and phase) before it is given up, and
+# the most nets of one joint model
 RIPUPS = 40
+JOINT  = 4
 
 ORIENTS = ("v", "h")
 
@@ -456,19 +458,33 @@ def m2_capacity(ys, free):
     return count
 
 
+def reach(group):
+    """Tracks where a terminal can be met: a gate anywhere its poly contact
+    may stand, one track either side, a diffusion column or tie on its own."""
+    low, high = min(group.columns), max(group.columns)
+    if group.node[0] == "gate":
+        return low - 1, high + 1
+    return low, high
+
+
 def crossing_shortfall(problem, found, rules_found, jobs):
-    """The first cut between two tracks that more nets must cross than its
-    free rows can carry, as (track, nets, rows), or None."""
+    """The first cut between two tracks that more nets must cross in metal
+    than its free rows can carry, as (track, nets, rows), or None. A net
+    must cross a cut when one of its terminals lies wholly on each side."""
     grid = problem.grid
     free = {}
     for number, element in enumerate(found):
         if element.kind != "edge" or number in rules_found.banned or element.key[0] not in ("M1h", "M2h"):
             continue
         free.setdefault((element.key[0], element.key[1]), set()).add(element.key[2])
+    spans = {}
+    for job in jobs:
+        if job.name != job.net:
+            continue
+        reaches = [reach(group) for group in job.groups]
+        spans[job.net] = (min(high for _low, high in reaches), max(low for low, _high in reaches))
     for cut in range(len(grid.xs) - 1):
-        crossing = sorted({job.net for job in jobs if job.name == job.net and
-                           min(c for g in job.groups for c in g.columns) <= cut <
-                           max(c for g in job.groups for c in g.columns)})
+        crossing = sorted(net for net, (left, right) in spans.items() if left <= cut < right)
         rows = len(free.get(("M1h", cut), ())) + m2_capacity(grid.ys, free.get(("M2h", cut), ()))
         if len(crossing) > rows:
             return cut, crossing, rows
@@ -1007,7 +1023,7 @@ def route(problem, log=None, limits=None, cell=""):
                                                             if solver.Value(var)])
                           for job, use in zip(group, uses)]
         except RouteError as error:
-            proven(log, cell, "route", label, str(error), limit)
+            proven(log, cell, "route", label, f"{error}, with the nets drawn before it", limit)
         if solved is None:
             for node, (numbers, net) in sorted(lifted.items(), key=lambda item: str(item[0])):
                 board.access[node] = numbers
@@ -1023,10 +1039,9 @@ def route(problem, log=None, limits=None, cell=""):
             continue
         failures[job.name] = failures.get(job.name, 0) + 1
         blocking = blockers(board, job)
-        victims = [(other, numbers) for other, numbers in drawn if blocking & set(numbers)]
-        if not victims:
-            victims = [(other, numbers) for other, numbers in drawn
-                       if any(job.low <= col <= job.high for n in numbers for col in columns_of(found[n]))]
+        in_way = [(len(blocking & set(numbers)), index) for index, (_other, numbers) in enumerate(drawn)]
+        chosen_ways = sorted((-count, index) for count, index in in_way if count)[:JOINT - 1]
+        victims = [drawn[index] for _count, index in sorted(chosen_ways, key=lambda item: item[1])]
         if not victims or ripups >= RIPUPS:
             return None
         ripups += 1
@@ -1038,26 +1053,13 @@ def route(problem, log=None, limits=None, cell=""):
         if failures[job.name] == 1:
             queue = [job] + [other for other, _numbers in victims] + queue
             continue
+
         # The nets taken up keep their last routing as the model's hint. A
-        # joint model proven infeasible takes up every net in the window
-        # once more before the width is given up.
+        # joint model holds JOINT nets at most, so its size stays bounded.
         group = [job] + [other for other, _numbers in victims]
         solved = attempt(group, {other.name: numbers for other, numbers in victims})
         if solved is None:
-            wider = [(other, numbers) for other, numbers in drawn
-                     if any(job.low <= col <= job.high for n in numbers for col in columns_of(found[n]))]
-            if not wider:
-                return None
-            for other, numbers in wider:
-                board.erase(numbers)
-            for other, _numbers in wider:
-                restore(other)
-            drawn = [item for item in drawn if item not in wider]
-            victims = victims + wider
-            group = [job] + [other for other, _numbers in victims]
-            solved = attempt(group, {other.name: numbers for other, numbers in victims})
-            if solved is None:
-                return None
+            return None
         for other, numbers in zip(group, solved):
             board.draw(numbers, other.net)
             drawn.append((other, numbers))
