@@ -5,7 +5,7 @@ bulksense design review
 1 Basis
 =======
 
-The plan of the library (the architecture) has been checked against the specification three times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
+The plan of the library (the architecture) has been checked against the specification three times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. The routing that replaced the plan's windows was read against the plan and its issue after it was built, by running its cells and the latch slice, and gave N1 to N4, entered in section 7. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
 
 The library is built in the order of the architecture, section 11. The parts named in the tables below are listed here.
 
@@ -303,3 +303,38 @@ The findings on the solver's grid and slices are given below with the project's 
      - degrades (area)
      - The whole cell is placed once, with the neck freeing the PMOS row over long NMOS gates; the recipe states 82 sites against a lower bound of 79.
      - The sensor's placement at 82 sites in the solver's log (solver, section 8). Its routing does not close yet (todo:cell:bl_pbbics).
+
+7 Review of the per-net routing
+===============================
+
+The findings on the per-net routing (doc/solver.rst, section 4) are given below with the project's fix and the test or run that covers each. The review ran the library's layouts, the latch slice and a cell of two devices, and read the solver's modules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - On the latch slice at the full limit, rip-up built joint models of 7 and 13 nets (up to 294,676 constraints), larger than the whole-cell model the plan set aside. One closed at 75.8 units, past half the limit, and one ended UNKNOWN, which stopped the build after 21 minutes of one core.
+     - blocks
+     - A joint model holds four nets at most, and a failed net rips up at most the three nets with the most elements in its way. The latch slice's routing still does not close.
+     - The latch slice's routing stands on the pending list (todo:solver:slice_routing). The solve-log test reads every solve of the library's build against half the limit.
+   * - N2
+     - A width is left behind when its routing does not close, and a model's INFEASIBLE against the nets drawn before it is logged as INFEASIBLE like a proof, so a cell without a stated width could be accepted wider than it needs.
+     - process
+     - The log says "with the nets drawn before it" where a terminal cannot be reached, and the solver's document says that such a failure proves nothing about the width. No library cell is affected: each closes at its placement's lower bound.
+     - The cell table of the solver's document, section 7, and the solve log of every build.
+   * - N3
+     - The crossing count took a net whose gate and drain stand one track apart as crossing the cut between them, although its poly contact may stand on the drain's track and join them with no metal, so the count was not a proof.
+     - process
+     - A gate terminal reaches one track to either side; a net crosses a cut only when one of its terminals lies wholly on each side.
+     - tests/test_solver.py: a gate and a drain one track apart need no crossing, and fourteen nets with columns on either side of a cut are refused.
+   * - N4
+     - The solver's document said that contacts keep their end caps along the column, that a net lifts its own contacts only after a failure, and that rip-ups are bounded at 40 per width. In the code every net's model may move its own contacts in either orientation on every try, bl_inv_1 has contacts with end caps across the column, and the count of 40 holds per width and phase.
+     - process
+     - The document now says what the code does.
+     - The solver's document, sections 4.2 to 4.4.

@@ -84,21 +84,23 @@ Every pair of shapes on one layer that comes within the solver's spacing is exam
 4.2 Contacts first
 ------------------
 
-One model chooses the contacts of every terminal before any wire is drawn: one poly contact per gate column, and per diffusion column the count the recipe states for its devices (two for bl_inv_1), at least one. Diffusion contacts keep their end caps along the column and poly contacts along the gate row, so the tracks between them stay free. No two chosen contacts of different nets stand within the spacing of each other, and each keeps a Metal1 edge at its node that no contact of another net blocks. The grid nodes over every diffusion column and the gate row over every gate are then held for their own net, so no wire of another net runs through a terminal before it is routed.
+One model chooses the contacts of every terminal before any wire is drawn: one poly contact per gate column, and per diffusion column the count the recipe states for its devices (two for bl_inv_1), at least one. In this model diffusion contacts keep their end caps along the column and poly contacts along the gate row, so the tracks between them start free. No two chosen contacts of different nets stand within the spacing of each other, and each keeps a Metal1 edge at its node that no contact of another net blocks. The grid nodes over every diffusion column and the gate row over every gate are then held for their own net, so no wire of another net runs through a terminal before it is routed.
 
 4.3 One model per net
 ---------------------
 
-A net with a full-width rail or bulk track is routed as one model per terminal, which joins that terminal to its rail or track. Every other net is one model with all its terminals and its pin. The models run in a fixed order: joins to a rail or track first, from the left, then nets from the narrowest. Each model holds only its own net's elements within its window (its terminals' columns and two tracks beyond) and refuses any element that would stand beside a wire of another net drawn before it. A net carries a flow from its first terminal to every other, and every drawn wire or via carries some of it. A via, pin or contact stands on a wire of its net. A Metal1 edge meets another edge of its net, a fixed shape of its net or pads at both ends, and a Metal2 edge meets another Metal2 edge of its net or a fixed track, for M1.d and M2.d. Wires are bounded by twice the window plus the rows, and vias by two per terminal.
+A net with a full-width rail or bulk track is routed as one model per terminal, which joins that terminal to its rail or track. Every other net is one model with all its terminals and its pin. The models run in a fixed order: joins to a rail or track first, from the left, then nets from the narrowest. Each model holds only its own net's elements within its window (its terminals' columns and two tracks beyond) and refuses any element that would stand beside a wire of another net drawn before it. A model may move its own terminals' contacts, in either orientation, so a contact of the final layout may have its end caps across its column, where it takes the track beside it. A net carries a flow from its first terminal to every other, and every drawn wire or via carries some of it. A via, pin or contact stands on a wire of its net. A Metal1 edge meets another edge of its net, a fixed shape of its net or pads at both ends, and a Metal2 edge meets another Metal2 edge of its net or a fixed track, for M1.d and M2.d. Wires are bounded by twice the window plus the rows, and vias by two per terminal.
 
 Each model is seeded by a maze route: a tree of shortest paths over the net's elements that keeps clear of the pairs the tree may not hold. The hint only seeds the model, and the solver searches from it (CP-SAT's hint search), because the default search left six models of the sensor undecided that the hinted search closed in 0.05 to 2.0 units. Flow can circle in a closed loop that joins no terminal, so the answer keeps only the elements that reach the net's terminals. Dropping a whole piece takes no shape from a piece that stays, so it breaks no rule.
 
 4.4 Rip-up
 ----------
 
-A net whose model is proven infeasible lifts its own contacts and is tried again with them free. If it still fails, the nets drawn across the route it would take on an empty board are ripped up, the failed net is routed first, and they follow it again. A net that fails a second time is routed in one joint model with those nets, each seeded by its last routing; nets of different models never stand beside each other there. A joint model proven infeasible takes up every net drawn in the window once more. A ripped-up net takes back its first contacts where they are still free. The rip-ups are bounded at 40 per width. A width is left behind when its routing does not close within that count. That is not a proof that no routing exists, and the log shows which model failed.
+A net whose model fails is routed again after the nets drawn across the route it would take on an empty board are ripped up: at most three, those with the most elements in its way. It is routed first and they follow it again. A net that fails a second time is routed in one joint model with the nets in its way, four nets at most, each seeded by its last routing; nets of different models never stand beside each other there. A ripped-up net takes back its first contacts where they are still free. A routing (one width and phase) is given up after 40 rip-ups, when no drawn net stands in a failed net's way, or when a joint model is proven infeasible. A joint model that ends undecided stops the build, as every solve does.
 
-Before any model, the nets that must cross each cut between two tracks are counted against the rows free there: every Metal1 row whose edge across the cut no fixed shape bans, and the Metal2 rows that fit on their 0.41 um pitch. A shortfall is logged as a count proof with the cut, the nets and the rows, and the width is left behind.
+A model that fails does so against the nets drawn before it: its INFEASIBLE, and a terminal that no element can reach (logged as INFEASIBLE with "with the nets drawn before it"), prove nothing about the width. The width search therefore moves on from a routing that does not close without a proof, and a cell without a stated width could come out wider than it needs to be. Every cell of the library closes at its placement's lower bound (section 7), so none is affected; a recipe that is wider than its bound states its width.
+
+Before any model, the nets that must cross each cut between two tracks in metal are counted against the rows free there: every Metal1 row whose edge across the cut no fixed shape bans, and the Metal2 rows that fit on their 0.41 um pitch. A net must cross a cut when one of its terminals lies wholly on each side; a gate terminal reaches one track to either side, where its poly contact may stand, because poly joins it there. A shortfall is logged as a count proof with the cut, the nets and the rows, and the width is left behind.
 
 5 Solve policy
 ==============
@@ -162,7 +164,7 @@ The cases below were run on this machine. They do not close yet, and each stands
    * - bl_pbbics (28 devices, 34 fingers after the split)
      - The lower bound is 111 tracks (79 sites). The recipe states 82 sites (39.36 um, 148.8 um2), where the placement closes in 1.94 units (6724 variables, 15143 constraints). The routing does not close there. In a trial run from the work tree at commit 08565f1 (``python -m bulksense.build bl_pbbics``), FLAG_B failed twice and its joint model with the twelve nets in its way had not ended after 10 minutes of wall time when the run was stopped; at 90 sites the joint model of RESET_N and RST was proven infeasible in 1.77 units and the wider joint model that follows it had not ended after 10 minutes either. The cell stays out of the library (bulksense.cells.UNROUTED) until its routing closes, and its placement at 82 sites is held by tests/test_solver.py.
    * - dice_latch_16 (one DICE latch slice, 16 devices)
-     - The placement closes at 9.12 um. The routing does not close there: the clock nets clkb_a and clkb_b and RESET_B take each other's way in turn, and in a trial run with half the limit the joint model of clkb_b, db, RESET_B, clkb_a, dt, m3 and a join to VDD ended UNKNOWN (6559 variables, 151463 constraints).
+     - The placement closes at 9.12 um. The routing does not close there: the clock nets clkb_a and clkb_b and RESET_B take each other's way in turn. Before joint models were bounded to four nets, a trial run with half the limit built a joint model of seven nets that ended UNKNOWN (6559 variables, 151463 constraints), larger than the whole-cell model that architecture 4.4 set aside.
    * - dice_ff_52 (52 devices), pair members at opposite ends
      - Placed at 28.8 um with every device of the _a member on the left half and every device of the _b member on the right (0.51 units), 12 nets cross the busiest cut and 11 the middle one. The crossing count does not refuse it: each cut offers 8 Metal1 rows and 5 Metal2 rows. The count is a bound that holds for any router, and it proves nothing at 12 nets. Unsliced and without the pair sides, the width search still does not close within half the limit (tests/test_solver_size.py keeps the case as a listed miss).
 
