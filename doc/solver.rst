@@ -162,7 +162,7 @@ The cases below were run on this machine. They do not close yet, and each stands
    * - Netlist
      - Outcome
    * - bl_pbbics (28 devices, 34 fingers after the split)
-     - The lower bound is 111 tracks (79 sites). The recipe states 82 sites (39.36 um, 148.8 um2), where the placement closes in 1.94 units (6724 variables, 15143 constraints). The routing does not close there. In a trial run from the work tree at commit 08565f1 (``python -m bulksense.build bl_pbbics``), FLAG_B failed twice and its joint model with the twelve nets in its way had not ended after 10 minutes of wall time when the run was stopped; at 90 sites the joint model of RESET_N and RST was proven infeasible in 1.77 units and the wider joint model that follows it had not ended after 10 minutes either. The cell stays out of the library (bulksense.cells.UNROUTED) until its routing closes, and its placement at 82 sites is held by tests/test_solver.py.
+     - The lower bound is 111 tracks (79 sites). The recipe states 82 sites (39.36 um, 148.8 um2), where the placement closes in 1.94 units (6724 variables, 15143 constraints). The routing does not close there. In a trial run from the work tree at commit b10bc7b (``python -m bulksense.build bl_pbbics``, 67 s), HOLD, whose two devices the placement put 28 tracks apart, failed against the nets drawn before it, and its joint model with FLAG_OUT was proven infeasible in 0.20 units in both phases. Stated widths of 86, 90, 96, 102, 110 and 120 sites were given up in the same way, and so were 82, 90 and 100 sites with the widest nets routed first. With the bound of the net spans' sum taken to a quarter of its largest value the placement still closes (3.2 units); at a sixth it ends undecided at half the limit. The cell stays out of the library (bulksense.cells.UNROUTED) until its routing closes, and its placement at 82 sites is held by tests/test_solver.py.
    * - dice_latch_16 (one DICE latch slice, 16 devices)
      - The placement closes at 9.12 um. The routing does not close there: the clock nets clkb_a and clkb_b and RESET_B take each other's way in turn. Before joint models were bounded to four nets, a trial run with half the limit built a joint model of seven nets that ended UNKNOWN (6559 variables, 151463 constraints), larger than the whole-cell model that architecture 4.4 set aside.
    * - dice_ff_52 (52 devices), pair members at opposite ends
