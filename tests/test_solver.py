@@ -413,3 +413,12 @@ def test_sensor_places_at_its_stated_width():
     assert all(stats.work <= LIMIT / 2 for stats in log)
     necked = sorted(device.name for device in netlist.devices if P.is_necked(device))
     assert necked == ["XM17", "XM24", "XM5"]
+
+
+def test_missing_schematic_fails_the_build(tmp_path, capsys, monkeypatch):
+    recipe = copy.deepcopy(RECIPES["bl_inv_1"])
+    recipe.schematic = str(tmp_path / "nothing.cdl")
+    monkeypatch.setitem(build.RECIPES, "bl_inv_1", recipe)
+    status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), "bl_inv_1"])
+    assert status == 1
+    assert "no such CDL file" in capsys.readouterr().err

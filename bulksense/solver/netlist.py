@@ -147,7 +147,10 @@ def split(device, widest):
 def read(path, cell, ports, ties=(), widest=None, contacts=None):
     """Netlist of one subcircuit, checked against the recipe's port list;
     fingers wider than their row (widest, nm per kind) are split."""
-    subcircuit = cdl.read(path, cell)
+    try:
+        subcircuit = cdl.read(path, cell)
+    except cdl.CdlError as error:
+        raise NetlistError(f"{cell}: {error}") from None
     if list(subcircuit.ports) != list(ports):
         raise NetlistError(f"{cell}: CDL ports {subcircuit.ports} differ from the recipe's {list(ports)}")
     devices = [device(words, cell) for words in subcircuit.devices]
