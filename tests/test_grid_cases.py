@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bulksense import cdl, rules
+from bulksense import rules
 from bulksense.cells import RECIPES
 from bulksense.cells.recipe import Port, Recipe
 from bulksense.rules import LAYERS, nm
@@ -520,7 +520,7 @@ def test_one_step_past_is_reported(name, rule, step, built, tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_missing_case_fails():
-    with pytest.raises(cdl.CdlError, match="no subcircuit grid_absent"):
+    with pytest.raises(N.NetlistError, match="no subcircuit grid_absent"):
         netlist_of("grid_absent")
 
 
