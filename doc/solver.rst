@@ -69,6 +69,8 @@ The placement is a column assignment. Every device starts at one diffusion bound
 
 The nets that cross each diffusion boundary are bounded by five, the Metal2 rows of one row height on the 0.41 um Metal2 pitch. The sum of the net spans is bounded by half the largest it could be. The search takes the devices boundary by boundary from the left, in chain order: each row's devices are ordered so that consecutive ones share a diffusion net, each new chain starting on a net of odd degree.
 
+A recipe may give a range list: device names in groups, from left to right. The devices of each group then stand left of every device of the next, in both rows, meeting at most on a shared diffusion boundary. The reader refuses a list that names a device that is not in the CDL, names a device twice or leaves one out, and a list whose groups are not lists of names (tests/test_solver.py, with the ranges in both orders). No cell of the library gives one yet.
+
 The lower bound of the width is the larger of two counts. Each row needs its fingers plus a break between its diffusion chains, and the least number of chains is half the nets of odd degree in each connected piece of the diffusion graph (one at least). Every gate net needs as many gate columns as its busier row claims.
 
 4 Routing
@@ -167,5 +169,24 @@ The cases below were run on this machine. They do not close yet, and each stands
      - The placement closes at 9.12 um. The routing does not close there: the clock nets clkb_a and clkb_b and RESET_B take each other's way in turn. Before joint models were bounded to four nets, a trial run with half the limit built a joint model of seven nets that ended UNKNOWN (6559 variables, 151463 constraints), larger than the whole-cell model that architecture 4.4 set aside.
    * - dice_ff_52 (52 devices), pair members at opposite ends
      - Placed at 28.8 um with every device of the _a member on the left half and every device of the _b member on the right (0.51 units), 12 nets cross the busiest cut and 11 the middle one. The crossing count does not refuse it: each cut offers 8 Metal1 rows and 5 Metal2 rows. The count is a bound that holds for any router, and it proves nothing at 12 nets. Unsliced and without the pair sides, the width search still does not close within half the limit (tests/test_solver_size.py keeps the case as a listed miss).
+
+Further trials on bl_pbbics were run from the work tree at commit 2896695 with the changes named below, each with ``generate()`` at a stated width. Only the range list was kept; the other changes were taken out again, as none closed the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Trial
+     - Outcome
+   * - Range list of four groups: sensing stage; second stage, set and reset; latch and output; well bias
+     - Placement proven infeasible at 82 sites in both phases and parities (0.42 to 0.76 units). Placed at 88 and 96 sites; the routing stopped at HOLD, whose devices the placement put 24 tracks apart inside the latch group.
+   * - Range list of five groups, the latch split in two
+     - Placement proven infeasible at 82 and 88 sites.
+   * - The devices of each net that joins only diffusions of one row (HOLD, S2, SETP, TAIL) held side by side in the placement
+     - HOLD routes. The first failure moved to FLAG_B, OUT1, FLAG or N2 at 82, 86, 88 and 90 sites, with and without the four groups, and with the nets routed widest first or most terminals first.
+   * - A plan of every net by negotiated congestion (maze routes priced by the elements other nets use now and used in past rounds, 80 rounds), seeding each model and reserving each net's planned way, with the holds over diffusion columns released once contacts are chosen
+     - The plan did not settle at 82, 84, 86, 88, 96, 100, 104 and 112 sites. At 88 sites with the four groups, 29 to 78 elements stayed shared after each late round, among FLAG, FLAG_B, FLAG_OUT, RST, RESET_N and N2 in the latch group. On the latch slice it did not settle at 9.12, 9.6 or 10.08 um. A first version settled in 11 rounds only because its maze let a pin join two pads and took poly contacts of its own, which the routing model refuses.
+
+The trials point at the rows across the latch group: the Metal2 rows on the 0.34 um grid hold five wires of different nets at most, and with the rows over the diffusion columns held for their nets, the PMOS half has one Metal1 row that runs along the cell, under the VDD rail, which every VDD drop crosses. Metal2 on its own 0.41 um grid, or a Metal1 channel, is the next step; neither is built.
 
 The architecture's windows of about six tracks, routed on Metal1 with a joining Metal2 model, were not built. One model per net, with contacts chosen first, closed every cell of the library and every grid case, and it needs no join, whose Metal2 room around the pads was the open part of the windowed design. It does not yet close bl_pbbics or the latch slice, so neither decomposition is measured to close them.

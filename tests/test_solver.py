@@ -422,3 +422,49 @@ def test_missing_schematic_fails_the_build(tmp_path, capsys, monkeypatch):
     status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), "bl_inv_1"])
     assert status == 1
     assert "no such CDL file" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Range list
+# -----------------------------------------------------------------------------
+
+PAIR = """\
+.SUBCKT pair A B Y Z VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Z B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1 Z Y VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+PAIR_PORTS = ["A", "B", "Y", "Z", "VDD", "VSS"]
+
+
+def pair_with(tmp_path, ranges):
+    path = tmp_path / "pair.cdl"
+    path.write_text(PAIR)
+    return N.read(path, "pair", PAIR_PORTS, ranges=ranges)
+
+
+@pytest.mark.parametrize("first, second", [(["MN0", "MP0"], ["MN1", "MP1"]),
+                                           (["MN1", "MP1"], ["MN0", "MP0"])])
+def test_ranges_stand_left_to_right(tmp_path, first, second):
+    netlist = pair_with(tmp_path, [first, second])
+    grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), limits={"limit": LIMIT / 2})
+    assert placement is not None
+    last = max(placement.columns(netlist.device(name))[-1][0] for name in first)
+    start = min(placement.columns(netlist.device(name))[0][0] for name in second)
+    assert last <= start
+
+
+@pytest.mark.parametrize("ranges, message", [
+    ([["MN0", "MP0", "MN9"], ["MN1", "MP1"]], "range 0 names MN9, which is not a device"),
+    ([["MN0", "MP0", "MN1"], ["MN1", "MP1"]], "MN1 is in range 0 and range 1"),
+    ([["MN0", "MP0"], ["MN1"]], "MP1 in no range"),
+    ([["MN0", "MP0"], []], "non-empty lists of device names"),
+    ("MN0 MP0 MN1 MP1", "non-empty lists of device names"),
+    ([["MN0", "MP0"], ["MN1", 7]], "non-empty lists of device names"),
+])
+def test_garbled_range_list_fails(tmp_path, ranges, message):
+    with pytest.raises(N.NetlistError, match=message):
+        pair_with(tmp_path, ranges)

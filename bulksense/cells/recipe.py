@@ -52,6 +52,7 @@ class Recipe:
     schematic: str = ""
     contacts: dict = field(default_factory=dict)
     stated_sites: int = 0
+    ranges:   list = field(default_factory=list)
     _solution: object = field(default=None, repr=False, compare=False)
 
     # -------------------------------------------------------------------------

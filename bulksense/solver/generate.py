@@ -45,7 +45,7 @@ def generate(recipe, limits=None, echo=None):
     """Place and route a recipe's netlist at its stated width, or at the
     least width that admits both."""
     netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, recipe.ties,
-                     widest=WIDEST, contacts=recipe.contacts)
+                     widest=WIDEST, contacts=recipe.contacts, ranges=recipe.ranges)
     pinned = ("VSS", "VDD") + (("VPW", "VNW") if recipe.island else ())
     needed = tracks_needed(netlist)
     stats = Log(echo)

@@ -69,10 +69,14 @@ class Netlist:
     devices:  list = field(default_factory=list)
     ties:     list = field(default_factory=list)
     contacts: dict = field(default_factory=dict)
+    ranges:   list = field(default_factory=list)
 
     @property
     def objects(self):
         return self.devices + self.ties
+
+    def device(self, name):
+        return next(item for item in self.devices if item.name == name)
 
     def terminal_nets(self):
         nets = []
@@ -144,7 +148,7 @@ def split(device, widest):
                        f"of at most {widest[device.kind]} nm on the 5 nm grid")
 
 
-def read(path, cell, ports, ties=(), widest=None, contacts=None):
+def read(path, cell, ports, ties=(), widest=None, contacts=None, ranges=()):
     """Netlist of one subcircuit, checked against the recipe's port list;
     fingers wider than their row (widest, nm per kind) are split."""
     try:
@@ -167,8 +171,32 @@ def read(path, cell, ports, ties=(), widest=None, contacts=None):
         if kind not in ("ptap", "ntap"):
             raise NetlistError(f"{cell}: unknown tie type {kind!r}")
         netlist.ties.append(Tie(f"tie{index}", kind, net))
+    netlist.ranges = column_ranges(cell, ranges, [item.name for item in devices])
     check(netlist)
     return netlist
+
+
+def column_ranges(cell, ranges, names):
+    """A recipe's range list, from left to right: every device in exactly one
+    range, or no list at all."""
+    if not ranges:
+        return []
+    if isinstance(ranges, (str, bytes)) or not all(
+            isinstance(group, (list, tuple)) and group and
+            all(isinstance(name, str) for name in group) for group in ranges):
+        raise NetlistError(f"{cell}: the range list must be a list of non-empty lists of device names")
+    seen = {}
+    for index, group in enumerate(ranges):
+        for name in group:
+            if name not in names:
+                raise NetlistError(f"{cell}: range {index} names {name}, which is not a device")
+            if name in seen:
+                raise NetlistError(f"{cell}: {name} is in range {seen[name]} and range {index}")
+            seen[name] = index
+    missing = [name for name in names if name not in seen]
+    if missing:
+        raise NetlistError(f"{cell}: {', '.join(missing)} in no range")
+    return [list(group) for group in ranges]
 
 
 def check(netlist):

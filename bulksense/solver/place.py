@@ -273,6 +273,17 @@ def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING):
                     if 0 <= c < columns and cover[row, c]:
                         model.Add(sum(cover[row, c]) == 0).OnlyEnforceIf(literal)
 
+    # ranges of the recipe stand left to right, meeting at most on a shared
+    # diffusion boundary
+    for index, (left, right) in enumerate(zip(netlist.ranges, netlist.ranges[1:])):
+        cut = model.NewIntVar(0, count - 1, f"cut_{index}")
+        for name in left:
+            obj = netlist.device(name)
+            last = obj.fingers * (G.finger_tracks(obj.length) // 2)
+            model.Add(sum(b * literal for b, literal in at[name].items()) + last <= cut)
+        for name in right:
+            model.Add(sum(b * literal for b, literal in at[name].items()) >= cut)
+
     # net spans in tracks, bounded in sum
     spans = []
     ends = {}
