@@ -25,6 +25,16 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 """
 PORTS = ["A", "Y", "VDD", "VSS"]
 
+PAIR = """\
+.SUBCKT pair A B Y Z VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Z B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1 Z Y VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+PAIR_PORTS = ["A", "B", "Y", "Z", "VDD", "VSS"]
+
 
 def netlist_of(tmp_path, text, ports=PORTS, name="inv"):
     path = tmp_path / f"{name}.cdl"
@@ -248,15 +258,7 @@ def test_too_narrow_grid_is_proven(tmp_path):
 
 
 def test_gate_columns_hold_one_net(tmp_path):
-    text = """\
-.SUBCKT pair A B Y Z VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Z B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN1 Z Y VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-.ENDS
-"""
-    netlist = netlist_of(tmp_path, text, ["A", "B", "Y", "Z", "VDD", "VSS"], "pair")
+    netlist = netlist_of(tmp_path, PAIR, PAIR_PORTS, "pair")
     grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
     placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), limits={"limit": LIMIT / 2})
     nets = {}
@@ -427,17 +429,6 @@ def test_missing_schematic_fails_the_build(tmp_path, capsys, monkeypatch):
 # -----------------------------------------------------------------------------
 # Range list
 # -----------------------------------------------------------------------------
-
-PAIR = """\
-.SUBCKT pair A B Y Z VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Z B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN1 Z Y VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-.ENDS
-"""
-PAIR_PORTS = ["A", "B", "Y", "Z", "VDD", "VSS"]
-
 
 def pair_with(tmp_path, ranges):
     path = tmp_path / "pair.cdl"
