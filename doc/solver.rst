@@ -186,6 +186,8 @@ Further trials on bl_pbbics were run from the work tree at commit 2896695 with t
      - HOLD routes. The first failure moved to FLAG_B, OUT1, FLAG or N2 at 82, 86, 88 and 90 sites, with and without the four groups, and with the nets routed widest first or most terminals first.
    * - A plan of every net by negotiated congestion (maze routes priced by the elements other nets use now and used in past rounds, 80 rounds), seeding each model and reserving each net's planned way, with the holds over diffusion columns released once contacts are chosen
      - The plan did not settle at 82, 84, 86, 88, 96, 100, 104 and 112 sites. At 88 sites with the four groups, 29 to 78 elements stayed shared after each late round, among FLAG, FLAG_B, FLAG_OUT, RST, RESET_N and N2 in the latch group. On the latch slice it did not settle at 9.12, 9.6 or 10.08 um. A first version settled in 11 rounds only because its maze let a pin join two pads and took poly contacts of its own, which the routing model refuses.
+   * - The same plan over 200 rounds, with the local nets held side by side and the nets crossing each boundary bounded by four instead of five
+     - With the four groups, the placement closes at 92 and 96 sites and the plan ends with four elements shared after every one of the last rounds: Metal2 of FLAG_B and of RST beside the poly contact of XM28 (RST) and the FLAG_B column of XM12. With the bound at three nets, the placement with the four groups is proven infeasible at 96 sites (1.5 to 2.0 units).
 
 The trials point at the rows across the latch group: the Metal2 rows on the 0.34 um grid hold five wires of different nets at most, and with the rows over the diffusion columns held for their nets, the PMOS half has one Metal1 row that runs along the cell, under the VDD rail, which every VDD drop crosses. Metal2 on its own 0.41 um grid, or a Metal1 channel, is the next step; neither is built.
 
