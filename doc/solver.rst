@@ -189,7 +189,7 @@ Further trials on bl_pbbics were run from the work tree at commit 2896695 with t
    * - The same plan over 200 rounds, with the local nets held side by side and the nets crossing each boundary bounded by four instead of five
      - With the four groups, the placement closes at 92 and 96 sites and the plan ends with four elements shared after every one of the last rounds: Metal2 of FLAG_B and of RST beside the poly contact of XM28 (RST) and the FLAG_B column of XM12. With the bound at three nets, the placement with the four groups is proven infeasible at 96 sites (1.5 to 2.0 units).
 
-One trial closed. It kept the plan above, held the local nets side by side, released the holds over diffusion columns once contacts are chosen, and corrected the plan where the routing model refused it: a job of the same net may not use another job's very elements, a pin ends the maze's tree and never joins two pads, each terminal keeps its chosen contacts, and a route with two of its own elements too close to each other counts as unsettled. With XM28 (FLAG pull-down, gated by RST) moved from the latch group to the group of the set and reset devices, the plan settled after 49 rounds (crossing bound five) and after 32 rounds (bound four) at 96 sites, and every net's model closed: 42 solves, work 2.832 units, 38 s of wall time for the cell, 46.08 um wide (174.2 um2). The independent checker (``make check-layout``) reports two M1.d faults on that layout, Metal1 pads of 0.0416 um2 at (26.780, 0.850) and (13.180, 2.380) um, so it is not a clean layout yet; signoff was not run on it. At 88 sites the placement with these groups is proven infeasible, and at 92 sites the plan ends with two elements shared. The trial's code carries debug switches set from the environment and is kept apart from the product; it is not part of the library.
+One trial closed. It kept the plan above, held the local nets side by side, released the holds over diffusion columns once contacts are chosen, and corrected the plan where the routing model refused it: a job of the same net may not use another job's very elements, a pin ends the maze's tree and never joins two pads, each terminal keeps its chosen contacts, and a route with two of its own elements too close to each other counts as unsettled. With XM28 (FLAG pull-down, gated by RST) moved from the latch group to the group of the set and reset devices, the plan settled after 49 rounds (crossing bound five) and after 32 rounds (bound four) at 96 sites, and the routing closed after FLAG_B failed twice and was routed again after a rip-up: 42 solves, work 2.832 units, 38 s of wall time for the cell, 46.08 um wide (174.2 um2). The independent checker (``make check-layout``) reports two M1.d faults on that layout, Metal1 pads of 0.0416 um2 at (26.780, 0.850) and (13.180, 2.380) um, so it is not a clean layout yet; signoff was not run on it. At 88 sites the placement with these groups is proven infeasible, and at 92 sites the plan ends with two elements shared. The trial's code carries debug switches set from the environment and is kept apart from the product; it is not part of the library.
 
 The trials point at the rows across the latch group: the Metal2 rows on the 0.34 um grid hold five wires of different nets at most, and with the rows over the diffusion columns held for their nets, the PMOS half has one Metal1 row that runs along the cell, under the VDD rail, which every VDD drop crosses. Metal2 on its own 0.41 um grid, or a Metal1 channel, is the next step; neither is built.
 
