@@ -36,10 +36,10 @@ MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 PAIR_PORTS = ["A", "B", "Y", "Z", "VDD", "VSS"]
 
 
-def netlist_of(tmp_path, text, ports=PORTS, name="inv"):
+def netlist_of(tmp_path, text, ports=PORTS, name="inv", ranges=()):
     path = tmp_path / f"{name}.cdl"
     path.write_text(text)
-    return N.read(path, name, ports)
+    return N.read(path, name, ports, ranges=ranges)
 
 
 def pigeons(count):
@@ -431,9 +431,7 @@ def test_missing_schematic_fails_the_build(tmp_path, capsys, monkeypatch):
 # -----------------------------------------------------------------------------
 
 def pair_with(tmp_path, ranges):
-    path = tmp_path / "pair.cdl"
-    path.write_text(PAIR)
-    return N.read(path, "pair", PAIR_PORTS, ranges=ranges)
+    return netlist_of(tmp_path, PAIR, PAIR_PORTS, "pair", ranges)
 
 
 @pytest.mark.parametrize("first, second", [(["MN0", "MP0"], ["MN1", "MP1"]),

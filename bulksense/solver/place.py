@@ -278,8 +278,7 @@ def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING):
     for index, (left, right) in enumerate(zip(netlist.ranges, netlist.ranges[1:])):
         cut = model.NewIntVar(0, count - 1, f"cut_{index}")
         for name in left:
-            obj = netlist.device(name)
-            last = obj.fingers * (G.finger_tracks(obj.length) // 2)
+            last = span_of(netlist.device(name)) // 2
             model.Add(sum(b * literal for b, literal in at[name].items()) + last <= cut)
         for name in right:
             model.Add(sum(b * literal for b, literal in at[name].items()) >= cut)
