@@ -5,7 +5,7 @@
 SHELL   := /bin/bash
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-CELLS   := bl_inv_1 bl_tapmon bl_wellcap
+CELLS   := bl_inv_1 bl_tapmon bl_wellcap bl_pbbics
 SHEETS  := bl_inv_1
 LIB_TT  := bulksense_tt_1p20V_25C.lib
 LIB_SS  := bulksense_ss_1p08V_125C.lib

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bulksense.cells import RECIPES, UNROUTED
+from bulksense.cells import RECIPES
 from bulksense.solver import solvelog
 from bulksense.solver.generate import GenerateError
 from bulksense.solver.grid import GridError
@@ -37,18 +37,17 @@ def echo(line):
 def main(argv=None):
     args = parser().parse_args(argv)
 
-    known = {**RECIPES, **UNROUTED}
     names = args.cells or list(RECIPES)
-    unknown = [name for name in names if name not in known]
+    unknown = [name for name in names if name not in RECIPES]
     if unknown:
-        print(f"build: unknown cells {unknown}; known: {sorted(known)}", file=sys.stderr)
+        print(f"build: unknown cells {unknown}; known: {sorted(RECIPES)}", file=sys.stderr)
         return 2
 
     limits = {} if args.conflicts is None else {"conflicts": args.conflicts}
     path = Path(args.log) if args.log else Path(args.gds) / solvelog.NAME
     with solvelog.Writer(path, echo) as log, observed(log.solve):
         for name in names:
-            recipe = known[name]
+            recipe = RECIPES[name]
             log.begin(name)
             try:
                 recipe.solve(limits)

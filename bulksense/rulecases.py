@@ -309,6 +309,13 @@ def m1_d(s, d):
     s.rect("Metal1", 0, 0, AREA_SIDE["M1.d"], d)
 
 
+# a 0.4 um line and a wire beside it over a 1.2 um run
+
+def m1_e(s, d):
+    s.rect("Metal1", 0, 0, 2000, 400)
+    s.rect("Metal1", 400, 400 + d, 1600, 560 + d)
+
+
 def v1_a(s, d):
     via_pads(s, 0, 0)
     s.rect("Via1", 0, 0, d, d)
@@ -413,6 +420,7 @@ BUILDERS = {
     "M1.c":   m1_c,
     "M1.c1":  m1_c1,
     "M1.d":   m1_d,
+    "M1.e":   m1_e,
     "V1.a":   v1_a,
     "V1.b":   v1_b,
     "V1.c":   v1_c,

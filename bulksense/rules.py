@@ -86,6 +86,7 @@ RULES = [
     Rule("M1.c",   "enclosure", ("Metal1", "Cont"),       0),
     Rule("M1.c1",  "enclosure", ("Metal1", "Cont"),      50,  "end cap"),
     Rule("M1.d",   "area",      ("Metal1",),          90000),
+    Rule("M1.e",   "space",     ("Metal1",),            220,  "beside a wide line"),
     Rule("V1.a",   "width",     ("Via1",),              190,  "also the largest"),
     Rule("V1.b",   "space",     ("Via1",),              220),
     Rule("V1.c",   "enclosure", ("Metal1", "Via1"),      10),
@@ -98,6 +99,10 @@ RULES = [
     Rule("LU.a",   "reach",     ("P+Activ", "NWell tie"),     20000),
     Rule("LU.b",   "reach",     ("N+Activ", "substrate tie"), 20000),
 ]
+
+# A wide line is wider than this, and the rule holds where an edge runs
+# beside it for more than the run.
+WIDE_LINE = {"M1.e": (300, 1000)}
 
 _BY_NAME = {rule.name: rule for rule in RULES}
 

@@ -5,7 +5,7 @@ bulksense design review
 1 Basis
 =======
 
-The plan of the library (the architecture) has been checked against the specification three times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. The routing that replaced the plan's windows was read against the plan and its issue after it was built, by running its cells and the latch slice, and gave N1 to N4, entered in section 7. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
+The plan of the library (the architecture) has been checked against the specification four times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. The routing that replaced the plan's windows was read against the plan and its issue after it was built, by running its cells and the latch slice, and gave N1 to N4, entered in section 7. The plan by negotiated congestion that routes bl_pbbics was read against the plan and its issue before it entered the solver, by running its trial code on bl_pbbics and the latch slice, and gave P1 to P6, entered in section 8. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
 
 The library is built in the order of the architecture, section 11. The parts named in the tables below are listed here.
 
@@ -296,13 +296,13 @@ The findings on the solver's grid and slices are given below with the project's 
    * - G4
      - Routing models at about 5 s of one core per unit of work would cost 39 to 52 core-minutes for ten models at half the limit, against 5 core-minutes for the layout stage.
      - degrades (CI time)
-     - The work of every solve and each cell's total are logged and printed, and the layout stage is budgeted at 20 core-minutes. The library's models are small: its whole layout stage took 2.4 s of wall time.
+     - The work of every solve and each cell's total are logged and printed, and the layout stage is budgeted at 20 core-minutes. The library's whole layout stage took 85.4 s of wall time and 85.9 s of CPU time (1.43 core-minutes), 83.4 s of it for bl_pbbics, whose largest model has 7321 variables (solver, section 7).
      - The layout stage's printed time in CI and in the two-core rehearsal (doc/risks.rst, section 2.2).
    * - G5
      - Slicing the sensor by function gives 87 sites, wider than the whole cell's bound, because the PMOS row over a long NMOS gate can no longer hold other devices.
      - degrades (area)
-     - The whole cell is placed once, with the neck freeing the PMOS row over long NMOS gates; the recipe states 82 sites against a lower bound of 79.
-     - The sensor's placement at 82 sites in the solver's log (solver, section 8). Its routing does not close yet (todo:cell:bl_pbbics).
+     - The whole cell is placed once, with the neck freeing the PMOS row over long NMOS gates. The recipe states 89 sites against a lower bound of 79, the narrowest width at which its routing closed.
+     - The sensor at 89 sites in the clean build's solve log (solver, section 7), and signoff's drc, abutment, lvs, pex, lef and original on it.
 
 7 Review of the per-net routing
 ===============================
@@ -338,3 +338,48 @@ The findings on the per-net routing (doc/solver.rst, section 4) are given below 
      - process
      - The document now says what the code does.
      - The solver's document, sections 4.2 to 4.4.
+
+8 Review of the negotiated plan
+===============================
+
+The findings on the plan by negotiated congestion (doc/solver.rst, section 4.3) are given below with the project's fix and the test or run that covers each. The review ran the trial code, in which the plan's values and the release of the holds were set from the environment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - bl_pbbics closed at 96 sites only with the values set from the environment. With the code's defaults (40 rounds, growth 1.5, holds kept) a joint model took 74.6 of 100 units; with the growth at 1.25 instead of 1.2 the plan did not settle and the cell did not close.
+     - blocks
+     - The values are constants of the solver (200 rounds, growth 1.2, history step 2.0), the holds are released in code, and nothing is read from the environment. The maze now keeps the model's rules (P5), and with it the plan settles at 96 sites in 24 rounds and every model of the cell closes on its first try.
+     - The clean build's solve log (solver, section 7) and tests/test_solvelog.py. The growth and history values were not swept again on the final code.
+   * - P2
+     - The nets S2 and SETP join two devices on one shared diffusion column, so they have no routing job, but the contacts model gave each column a contact. The pads stood alone at 0.0416 um2, under M1.d, and the build still reported the cell.
+     - blocks
+     - Contacts of a net with no job are left out of the written cell (solver, section 4.2). check-layout runs on every cell in ``make check``.
+     - check-layout is clean on bl_pbbics, and signoff's drc judges it.
+   * - P3
+     - The local-net window is not a rule, yet a placement INFEASIBLE under it reads like a width proof: at 88 sites with the four groups the placement is INFEASIBLE with the window and OPTIMAL without it (HOLD alone causes it).
+     - degrades (area)
+     - The window is used only at a stated width, which is tried alone, and the solver's document says that only the count of tracks proves a width.
+     - tests/test_solver.py builds the placement model with and without the windows. Solver, section 3.
+   * - P4
+     - The latch slice did not route at any width from 8.64 to 14.4 um, and the priced maze of m3 shut itself out of its terminals through its own pairs, which ended the plan for the whole cell.
+     - blocks (slice routing)
+     - A tree that shuts itself out is routed again without its own checks, and then without prices. The latch slice still does not route (solver, section 8).
+     - tests/test_negotiate.py. todo:solver:slice_routing stays on the pending list.
+   * - P5
+     - A settled plan was not a routing the models accept: FLAG_B's first model was INFEASIBLE with a planned via on a node without a Metal1 wire, and the first failure dropped every net's reservation.
+     - degrades
+     - The maze puts a wire under every pad, runs Metal2 for two edges at least between pads, keeps clear of its own recent pairs and of full windows beside a rail, and each job's planned elements are kept from the other jobs of its net. The first failure still drops every reservation, which bl_pbbics no longer reaches.
+     - tests/test_negotiate.py: a pad without a wire, a Metal2 run of one edge, an own pair and a full window are each refused, and each is allowed where the rule does not hold.
+   * - P6
+     - The plan's time is outside the logged work, and its rounds and outcome were printed only to the terminal.
+     - process
+     - None in the log: the solve log holds CP-SAT solves only, and the plan's time is inside the layout stage, whose wall and CPU time ``make layouts`` prints and the layout budget bounds. The plan's rounds are not logged.
+     - The layout stage's printed time in CI.

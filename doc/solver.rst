@@ -5,7 +5,7 @@ bulksense cell solver
 1 Design
 ========
 
-Every cell of the library is drawn from its hand-written CDL (cells/NAME.cdl) and the port list of its recipe. A CP-SAT placement puts each transistor and tie into a column of its row. The routing then runs in two steps: one CP-SAT model chooses the contacts of every terminal, and one CP-SAT model per net joins that net's terminals with Metal1, Metal2 and Via1 on a grid, against the nets drawn before it. The shapes are written to build/gds, and ``make check-layout`` reads them back with code that does not import the solver before signoff sees them.
+Every cell of the library is drawn from its hand-written CDL (cells/NAME.cdl) and the port list of its recipe. A CP-SAT placement puts each transistor and tie into a column of its row. The routing then runs in three steps: one CP-SAT model chooses the contacts of every terminal, a plan by negotiated congestion gives every net a way that no other net's way crowds, and one CP-SAT model per net joins that net's terminals with Metal1, Metal2 and Via1 on a grid, seeded by and kept to its planned way, against the nets drawn before it. The shapes are written to build/gds, and ``make check-layout`` reads them back with code that does not import the solver before signoff sees them.
 
 A recipe may state its width in sites, as bl_pbbics does. The solver then tries that width alone, and logs the lower bound of the placement beside it as a count proof. A stated width below that bound is refused with the bound in the message. Without a stated width the width is searched upward in whole sites from the lower bound. At each width both grid phases are tried, and for each phase the placement and then the routing. The first width at which both are solved is the cell's width.
 
@@ -69,7 +69,11 @@ The placement is a column assignment. Every device starts at one diffusion bound
 
 The nets that cross each diffusion boundary are bounded by five, the Metal2 rows of one row height on the 0.41 um Metal2 pitch. The sum of the net spans is bounded by half the largest it could be. The search takes the devices boundary by boundary from the left, in chain order: each row's devices are ordered so that consecutive ones share a diffusion net, each new chain starting on a net of odd degree.
 
-A recipe may give a range list: device names in groups, from left to right. The devices of each group then stand left of every device of the next, in both rows, meeting at most on a shared diffusion boundary. The reader refuses a list that names a device that is not in the CDL, names a device twice or leaves one out, and a list whose groups are not lists of names (tests/test_solver.py, with the ranges in both orders). No cell of the library gives one yet.
+A recipe may give a range list: device names in groups, from left to right. The devices of each group then stand left of every device of the next, in both rows, meeting at most on a shared diffusion boundary. The reader refuses a list that names a device that is not in the CDL, names a device twice or leaves one out, and a list whose groups are not lists of names (tests/test_solver.py, with the ranges in both orders). bl_pbbics gives four groups: the sensing stage; the second stage with the set and reset devices; the latch and output; the well bias.
+
+At a stated width the devices of every local net stand side by side. A local net joins only diffusions of one row and is neither a port, a tie net nor a gate net (HOLD, S2, SETP and TAIL of bl_pbbics). Its devices stay within a window of their summed spans, with one boundary of slack for each device past the second, or none for two devices that meet on the net. The window keeps the net's wire short and leaves the rows above it to the nets that pass. It is not a rule, so the width search of a cell without a stated width goes without it.
+
+Only the count of tracks is a proof of a width. A placement's INFEASIBLE is a statement about its model, which also holds the crossing bound, the span bound, the ranges and, at a stated width, the local windows.
 
 The lower bound of the width is the larger of two counts. Each row needs its fingers plus a break between its diffusion chains, and the least number of chains is half the nets of odd degree in each connected piece of the diffusion graph (one at least). Every gate net needs as many gate columns as its busier row claims.
 
@@ -83,24 +87,58 @@ The routing grid holds Metal1 and Metal2 edges in both directions, Via1 at every
 
 Every pair of shapes on one layer that comes within the solver's spacing is examined with klayout.db. Shapes of different nets that come that close may not both be drawn. Shapes of one net that do not touch are allowed together only where one edge, or two edges that turn a corner, fill the gap and the union then has no spacing fault. The legs of a Metal2 L-turn on adjacent rows stand 0.198 um apart diagonally, under M2.b, and the kit's deck judges the corner's union, so the pair is allowed with its corner. A pin pad keeps room above it for the block router's Metal2 landing (M2.b from Metal2 of every other net). Metal2 of the pin's own net may meet the landing, and the LEF writes every Metal1 and Metal2 shape joined to a port into its PORT, through vias, contacts, diffusion and poly, so the block router may land on any of it.
 
+M1.e asks 0.22 um between Metal1 and a line wider than 0.3 um where the two run side by side for more than 1.0 um. The rails are such lines, and a wire on the lowest or highest row stands 0.21 um from its rail. On those rows every three consecutive Metal1 edges (1.18 um) form a window that one net may not fill, while two edges (0.84 um) may run together.
+
 4.2 Contacts first
 ------------------
 
-One model chooses the contacts of every terminal before any wire is drawn: one poly contact per gate column, and per diffusion column the count the recipe states for its devices (two for bl_inv_1), at least one. In this model diffusion contacts keep their end caps along the column and poly contacts along the gate row, so the tracks between them start free. No two chosen contacts of different nets stand within the spacing of each other, and each keeps a Metal1 edge at its node that no contact of another net blocks. The grid nodes over every diffusion column and the gate row over every gate are then held for their own net, so no wire of another net runs through a terminal before it is routed.
+One model chooses the contacts of every terminal before any wire is drawn: one poly contact per gate column, and per diffusion column the count the recipe states for its devices (two for bl_inv_1), at least one. In this model diffusion contacts keep their end caps along the column and poly contacts along the gate row, so the tracks between them start free. No two chosen contacts of different nets stand within the spacing of each other, and each keeps a Metal1 edge at its node that no contact of another net blocks. While this model runs, the grid nodes over every diffusion column and the gate row over every gate are held for their own net. The holds are released once the contacts are chosen, and the plan of section 4.3 keeps each net's way instead.
 
-4.3 One model per net
+A net that joins two devices on one shared diffusion column (S2 and SETP of bl_pbbics) has nothing to route. Its contacts are chosen and stand while the other nets are routed, because bl_pbbics closed only that way, and they are left out of the written cell, as they join nothing and their Metal1 pads alone are under M1.d. check-layout notes such a column as a series node between gates.
+
+4.3 Plan
+--------
+
+Before any routing model, every net is planned by negotiated congestion (bulksense/solver/negotiate.py). Each round routes every job again with a maze: a tree of least-cost paths over the elements its model may use, with the job's chosen contacts fixed. An element's cost is raised by its history and by the jobs of other nets whose footprint (their elements and every element within spacing of them) holds it now. The price is (cost + history) x (1 + present x holders) - cost. The present factor starts at 1 and grows by 1.2 each round, and every element still shared after a round adds 2 to its history. The plan settles when no element is shared, and it is given up after 200 rounds. The values are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Note
+   * - Rounds
+     - 200
+     - a count, not a time
+   * - Present factor, first round
+     - 1.0
+     -
+   * - Present factor growth per round
+     - 1.2
+     -
+   * - History step per shared element
+     - 2.0
+     -
+   * - Maze costs
+     - edge 2, drop 2, via 6, pin 1, contact 1
+     - the same costs seed each model
+
+An element counts as shared when it stands in the footprint of another net's route, when it is an element of another job of the same net (each model draws only its own), when two elements of one route may not stand together, and when one net's routes fill a Metal1 window beside a rail (section 4.1). The maze keeps the model's own rules, so that a settled plan is a routing the models accept. A via, pin or contact on a metal node needs a wire of the path at that node, a Metal2 run between two pads takes two edges at least, a pin ends the tree and never joins two pads, and a path keeps clear of its own last six elements where they may not stand together and fills no window with them. A tree held to those checks can shut itself out of a terminal, so the maze is then run without them, and then without prices; a terminal that none of them reaches ends the plan.
+
+4.4 One model per net
 ---------------------
 
-A net with a full-width rail or bulk track is routed as one model per terminal, which joins that terminal to its rail or track. Every other net is one model with all its terminals and its pin. The models run in a fixed order: joins to a rail or track first, from the left, then nets from the narrowest. Each model holds only its own net's elements within its window (its terminals' columns and two tracks beyond) and refuses any element that would stand beside a wire of another net drawn before it. A model may move its own terminals' contacts, in either orientation, so a contact of the final layout may have its end caps across its column, where it takes the track beside it. A net carries a flow from its first terminal to every other, and every drawn wire or via carries some of it. A via, pin or contact stands on a wire of its net. A Metal1 edge meets another edge of its net, a fixed shape of its net or pads at both ends, and a Metal2 edge meets another Metal2 edge of its net or a fixed track, for M1.d and M2.d. Wires are bounded by twice the window plus the rows, and vias by two per terminal.
+A net with a full-width rail or bulk track is routed as one model per terminal, which joins that terminal to its rail or track. Every other net is one model with all its terminals and its pin. The models run in a fixed order: joins to a rail or track first, from the left, then nets from the narrowest. Each model holds only its own net's elements within its window (its terminals' columns and two tracks beyond) and refuses any element that would stand beside a wire of another net drawn before it. A model may move its own terminals' contacts, in either orientation, so a contact of the final layout may have its end caps across its column, where it takes the track beside it. A net carries a flow from its first terminal to every other, and every drawn wire or via carries some of it. A via, pin or contact stands on a wire of its net. A Metal1 edge meets another edge of its net, a fixed shape of its net or pads at both ends, and a Metal2 edge meets another Metal2 edge of its net or a fixed track, for M1.d and M2.d. No net draws every edge of a window beside a rail, counting the edges drawn before. Wires are bounded by twice the window plus the rows, and vias by two per terminal.
 
-Each model is seeded by a maze route: a tree of shortest paths over the net's elements that keeps clear of the pairs the tree may not hold. The hint only seeds the model, and the solver searches from it (CP-SAT's hint search), because the default search left six models of the sensor undecided that the hinted search closed in 0.05 to 2.0 units. Flow can circle in a closed loop that joins no terminal, so the answer keeps only the elements that reach the net's terminals. Dropping a whole piece takes no shape from a piece that stays, so it breaks no rule.
+When the plan settles, each model is seeded by its planned route, and every element in the footprint of another net's planned route, or planned for another job of the same net, is refused to it. Otherwise each model is seeded by the maze of its own elements. The solver searches from the hint (CP-SAT's hint search), because the default search left six models of the sensor undecided that the hinted search closed in 0.05 to 2.0 units. Flow can circle in a closed loop that joins no terminal, so the answer keeps only the elements that reach the net's terminals. Dropping a whole piece takes no shape from a piece that stays, so it breaks no rule.
 
-4.4 Rip-up
+4.5 Rip-up
 ----------
 
-A net whose model fails is routed again after the nets drawn across the route it would take on an empty board are ripped up: at most three, those with the most elements in its way. It is routed first and they follow it again. A net that fails a second time is routed in one joint model with the nets in its way, four nets at most, each seeded by its last routing; nets of different models never stand beside each other there. A ripped-up net takes back its first contacts where they are still free. A routing (one width and phase) is given up after 40 rip-ups, when no drawn net stands in a failed net's way, or when a joint model is proven infeasible. A joint model that ends undecided stops the build, as every solve does.
+The first model that fails while the plan holds ends the plan's reservations, and that net is tried again without them before any rip-up. A net whose model fails then is routed again after the nets drawn across the route it would take on an empty board are ripped up: at most three, those with the most elements in its way. It is routed first and they follow it again. A net that fails a second time is routed in one joint model with the nets in its way, four nets at most, each seeded by its last routing; nets of different models never stand beside each other there. A ripped-up net takes back its first contacts where they are still free. A routing (one width and phase) is given up after 40 rip-ups, when no drawn net stands in a failed net's way, or when a joint model is proven infeasible. A joint model that ends undecided stops the build, as every solve does.
 
-A model that fails does so against the nets drawn before it: its INFEASIBLE, and a terminal that no element can reach (logged as INFEASIBLE with "with the nets drawn before it"), prove nothing about the width. The width search therefore moves on from a routing that does not close without a proof, and a cell without a stated width could come out wider than it needs to be. Every cell of the library closes at its placement's lower bound (section 7), so none is affected; a recipe that is wider than its bound states its width.
+A model that fails does so against the nets drawn before it and the plan's reservations: its INFEASIBLE, and a terminal that no element can reach (logged as INFEASIBLE with "with the nets drawn before it"), prove nothing about the width. The width search therefore moves on from a routing that does not close without a proof, and a cell without a stated width could come out wider than it needs to be. Every cell of the library but bl_pbbics closes at its placement's lower bound (section 7); bl_pbbics states its width.
 
 Before any model, the nets that must cross each cut between two tracks in metal are counted against the rows free there: every Metal1 row whose edge across the cut no fixed shape bans, and the Metal2 rows that fit on their 0.41 um pitch. A net must cross a cut when one of its terminals lies wholly on each side; a gate terminal reaches one track to either side, where its poly contact may stand, because poly joins it there. A shortfall is logged as a count proof with the cut, the nets and the rows, and the width is left behind.
 
@@ -109,7 +147,7 @@ Before any model, the nets that must cross each cut between two tracks in metal 
 
 Every solve is a satisfaction question (bulksense/solver/policy.py). It runs on one worker with the seed 20261 and stops at 100 units of CP-SAT's deterministic time, a count that does not depend on the load of the machine, so a build repeats exactly. OPTIMAL gives the layout and INFEASIBLE moves the search on. UNKNOWN, FEASIBLE at the limit and MODEL_INVALID stop the build with the cell's name, the status and the model size. No solve searches a total wire count after a routing is found. ``python -m bulksense.build --conflicts N`` sets a conflict count per solve, to try that path.
 
-Every model is built in a fixed order: nets, nodes and elements are sorted, never taken in the iteration order of a set or dict of strings. A unit test builds bl_inv_1 and bl_wellcap under two hash seeds and compares their solve logs and GDS, and the grid cases of tests/test_grid_cases.py are built under six seeds.
+Every model is built in a fixed order: nets, nodes and elements are sorted, never taken in the iteration order of a set or dict of strings. A unit test builds bl_inv_1, bl_wellcap and bl_pbbics under two hash seeds and compares their solve logs and GDS, and the grid cases of tests/test_grid_cases.py are built under six seeds.
 
 The build writes every solve to build/gds/solve.log with its status, model size and work, then each cell's total and the library's (bulksense/solver/solvelog.py). tests/test_solvelog.py reads the log of the clean build and of the build of every layout fault named in signoff/bulksense.toml, and fails on any solve past half its limit and on a missing, garbled or UNKNOWN line.
 
@@ -123,11 +161,11 @@ LU.a and LU.b are not judged for bl_inv_1 and bl_wellcap, which are named taples
 7 Results
 =========
 
-The cells of the library as solved are given below, from the solve log of ``make layouts`` at commit 08565f1 on the 8-core machine. Work is in units of CP-SAT's deterministic time.
+The cells of the library as solved are given below, from the solve log of ``make layouts`` on the 8-core machine at the revision that added the plan (build/gds/solve.log). Every solve runs on one worker with a fixed seed and a count limit, so any build of that revision writes the same log but for its wall times. Work is in units of CP-SAT's deterministic time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 14 14 42
+   :widths: 14 18 14 14 40
 
    * - Cell
      - Width
@@ -138,7 +176,7 @@ The cells of the library as solved are given below, from the solve log of ``make
      - 1.44 um (3 sites), 5.44 um2
      - 3 sites
      - sg13g2_inv_1, 1.44 um
-     - 6 solves, work 0.004: placement (25 variables), contacts (37), VDD, VSS, A and Y (130 to 144 variables each)
+     - 7 solves, work 0.002, the largest model 134 variables and 705 constraints
    * - bl_tapmon
      - 0.96 um (2 sites), 3.63 um2
      - 1 site, proven too narrow by count
@@ -148,14 +186,23 @@ The cells of the library as solved are given below, from the solve log of ``make
      - 3.36 um (7 sites), 12.70 um2
      - 7 sites
      - none
-     - 8 solves, work 0.035, the largest model 463 variables and 2685 constraints
+     - 8 solves, work 0.033, the largest model 431 variables and 2493 constraints
+   * - bl_pbbics
+     - 42.72 um (89 sites, stated), 161.48 um2
+     - 79 sites (111 tracks)
+     - sg13g2_dfrbp_1, 13.92 um, 52.6 um2
+     - 36 solves, work 3.065: placement 7321 variables, 16557 constraints, 0.999 units; contacts 599 variables; 33 routing models, all OPTIMAL on their first try but N2, which closed on its second after the plan's reservations were dropped; the largest 4892 variables and 30410 constraints (N2), the most work 0.511 units
 
-bl_inv_1 keeps its width and its kit neighbours, and its shape changed: two chosen contacts per diffusion column replace the full contact strips (two NMOS and three PMOS contacts before), and its output now rises from the NMOS to the PMOS column on Metal2. Its Liberty and datasheet were made again from the new extraction. bl_tapmon keeps its shape. bl_wellcap is 7 sites, not the 4 that the sensor study planned, because its NMOS gate (VNW) and PMOS gate (VSS) are different nets and each keeps its poly to the gate row, so the two capacitors stand side by side. The layout stage took 2.4 s of wall time for the library.
+The plan of bl_pbbics settles in 91 rounds at 89 sites. The stated width is the narrowest that closed: with the four groups and the local windows the placement is INFEASIBLE at 88 sites in both phases and parities, and the cell closed at 89, 90, 92, 94 and 96 sites in probes that ran ``generate()`` at each width. The plan's values were swept on the placement at 96 sites (phase 0), before the width was brought down: with present-factor growths of 1.1, 1.2 and 1.3 and history steps of 1, 2 and 4 it settled after 24 to 85 rounds in eight of the nine pairs, and at growth 1.2 with step 1 it did not settle in 200 rounds. The layout stage took 85.44 s of wall time and 85.85 s of CPU time for the library (1.43 core-minutes), 83.4 s of it for bl_pbbics.
+
+bl_pbbics is 3.1 times the area of sg13g2_dfrbp_1 and 13.3 times the 12.1 um2 of the reference paper's sensor scaled to this node (48.4 um2 as published). Its schematic keeps gate lengths up to 12 um for matching in the sensing stage (sensor study), and the rows over its long gates hold only their own gate nets. It is 10 sites wider than its placement's lower bound of 79, which counts fingers and gate columns and not the local windows.
+
+bl_inv_1 keeps its width and changed its shape with the plan and the release of the holds: its output now rises from the NMOS to the PMOS column on Metal2 over the right-hand track instead of the left, and two of its contacts moved one row. bl_wellcap keeps its width; its PMOS contacts moved one row down and its NMOS gate contact turned its end caps along the gate row. Their LEF, Liberty and datasheet were made again from the new build (``make views``). bl_tapmon keeps its shape.
 
 8 Limits
 ========
 
-The cases below were run on this machine. They do not close yet, and each stands on the pending list.
+The cases below were run on this machine and do not close. Each stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -163,14 +210,12 @@ The cases below were run on this machine. They do not close yet, and each stands
 
    * - Netlist
      - Outcome
-   * - bl_pbbics (28 devices, 34 fingers after the split)
-     - The lower bound is 111 tracks (79 sites). The recipe states 82 sites (39.36 um, 148.8 um2), where the placement closes in 1.94 units (6724 variables, 15143 constraints). The routing does not close there. In a trial run from the work tree at commit b10bc7b (``python -m bulksense.build bl_pbbics``, 67 s), HOLD, whose two devices the placement put 28 tracks apart, failed against the nets drawn before it, and its joint model with FLAG_OUT was proven infeasible in 0.20 units in both phases. Stated widths of 86, 90, 96, 102, 110 and 120 sites were given up in the same way, and so were 82, 90 and 100 sites with the widest nets routed first. With the bound of the net spans' sum taken to a quarter of its largest value the placement still closes (3.2 units); at a sixth it ends undecided at half the limit. The cell stays out of the library (bulksense.cells.UNROUTED) until its routing closes, and its placement at 82 sites is held by tests/test_solver.py.
-   * - dice_latch_16 (one DICE latch slice, 16 devices)
-     - The placement closes at 9.12 um. The routing does not close there: the clock nets clkb_a and clkb_b and RESET_B take each other's way in turn. Before joint models were bounded to four nets, a trial run with half the limit built a joint model of seven nets that ended UNKNOWN (6559 variables, 151463 constraints), larger than the whole-cell model that architecture 4.4 set aside.
+   * - dice_latch_16 (one DICE latch slice, 16 devices), every port taken as a pin
+     - At 19, 20, 21 and 22 sites (9.12 to 10.56 um) the placement closes, and the routing stops in both phases at rst_b, a port on one NMOS gate, whose model is INFEASIBLE with only the rail joins drawn. Its window (the gate's column and two tracks either side) offers the poly contact's own node and the highest row for a pin pad. A pad on the contact's node carries no flow, and the way up the gate's track to the highest row was not found; no drawn net stands in the way, so no rip-up is tried. The probes ran ``generate()`` on a recipe with the stated width. The same stop is seen with the solver before the plan, at 19 sites.
    * - dice_ff_52 (52 devices), pair members at opposite ends
      - Placed at 28.8 um with every device of the _a member on the left half and every device of the _b member on the right (0.51 units), 12 nets cross the busiest cut and 11 the middle one. The crossing count does not refuse it: each cut offers 8 Metal1 rows and 5 Metal2 rows. The count is a bound that holds for any router, and it proves nothing at 12 nets. Unsliced and without the pair sides, the width search still does not close within half the limit (tests/test_solver_size.py keeps the case as a listed miss).
 
-Further trials on bl_pbbics were run from the work tree at commit 2896695 with the changes named below, each with ``generate()`` at a stated width. Only the range list was kept; the other changes were taken out again, as none closed the cell.
+Before the plan closed it, bl_pbbics was tried as follows. Each trial ran ``generate()`` at a stated width from the work tree, and the changes named were taken out again where they did not help.
 
 .. list-table::
    :header-rows: 1
@@ -178,19 +223,21 @@ Further trials on bl_pbbics were run from the work tree at commit 2896695 with t
 
    * - Trial
      - Outcome
-   * - Range list of four groups: sensing stage; second stage, set and reset; latch and output; well bias
-     - Placement proven infeasible at 82 sites in both phases and parities (0.42 to 0.76 units). Placed at 88 and 96 sites; the routing stopped at HOLD, whose devices the placement put 24 tracks apart inside the latch group.
-   * - Range list of five groups, the latch split in two
-     - Placement proven infeasible at 82 and 88 sites.
-   * - The devices of each net that joins only diffusions of one row (HOLD, S2, SETP, TAIL) held side by side in the placement
-     - HOLD routes. The first failure moved to FLAG_B, OUT1, FLAG or N2 at 82, 86, 88 and 90 sites, with and without the four groups, and with the nets routed widest first or most terminals first.
-   * - A plan of every net by negotiated congestion (maze routes priced by the elements other nets use now and used in past rounds, 80 rounds), seeding each model and reserving each net's planned way, with the holds over diffusion columns released once contacts are chosen
-     - The plan did not settle at 82, 84, 86, 88, 96, 100, 104 and 112 sites. At 88 sites with the four groups, 29 to 78 elements stayed shared after each late round, among FLAG, FLAG_B, FLAG_OUT, RST, RESET_N and N2 in the latch group. On the latch slice it did not settle at 9.12, 9.6 or 10.08 um. A first version settled in 11 rounds only because its maze let a pin join two pads and took poly contacts of its own, which the routing model refuses.
-   * - The same plan over 200 rounds, with the local nets held side by side and the nets crossing each boundary bounded by four instead of five
-     - With the four groups, the placement closes at 92 and 96 sites and the plan ends with four elements shared after every one of the last rounds: Metal2 of FLAG_B and of RST beside the poly contact of XM28 (RST) and the FLAG_B column of XM12. With the bound at three nets, the placement with the four groups is proven infeasible at 96 sites (1.5 to 2.0 units).
+   * - One model per net with rip-up, no plan, at 82 sites (39.36 um)
+     - The placement closes in 1.94 units (6724 variables, 15143 constraints). HOLD, whose two devices the placement put 28 tracks apart, failed against the nets drawn before it, and its joint model with FLAG_OUT was proven infeasible. Widths of 86 to 120 sites were given up in the same way.
+   * - Range list of four groups
+     - Placement proven infeasible at 82 sites in both phases and parities; placed at 88 and 96 sites, where the routing stopped at HOLD.
+   * - Local nets held side by side
+     - HOLD routes; the first failure moved to FLAG_B, OUT1, FLAG or N2 at 82 to 90 sites.
+   * - A first plan by negotiated congestion (80 rounds), seeding and reserving, with the holds released
+     - The plan did not settle at 82 to 112 sites; its maze let a pin join two pads and took contacts of its own, which the models refuse.
+   * - The plan corrected for those (same-net jobs, pins, chosen contacts, a route's own pairs), 200 rounds, the four groups with XM28 in the second, local nets side by side
+     - Settled after 49 rounds at 96 sites and routed, with two M1.d faults (the lone contacts of section 4.2) and, in signoff's drc, two M1.e faults of Metal1 beside the rails, a rule that the rule table did not hold then.
+   * - The same with the lone contacts dropped from the contacts model
+     - The plan did not settle in 200 rounds, and a joint model of four nets ended UNKNOWN at 100 units (20187 variables, 314032 constraints) after 16 minutes.
+   * - The same with M1.e in the rule table and the models
+     - The plan did not settle: RST ran four edges under the VDD rail and FLAG_INT kept a pair of its own, both refused by the models.
+   * - The maze held to the model's rules (section 4.3) and each job's planned elements kept from the other jobs of its net
+     - Settles in 24 rounds at 96 sites and closes. This is the solver as built, and the stated width was then brought down to 89 sites (section 7).
 
-One trial closed. It kept the plan above, held the local nets side by side, released the holds over diffusion columns once contacts are chosen, and corrected the plan where the routing model refused it: a job of the same net may not use another job's very elements, a pin ends the maze's tree and never joins two pads, each terminal keeps its chosen contacts, and a route with two of its own elements too close to each other counts as unsettled. With XM28 (FLAG pull-down, gated by RST) moved from the latch group to the group of the set and reset devices, the plan settled after 49 rounds (crossing bound five) and after 32 rounds (bound four) at 96 sites, and the routing closed after FLAG_B failed twice and was routed again after a rip-up: 42 solves, work 2.832 units, 38 s of wall time for the cell, 46.08 um wide (174.2 um2). The independent checker (``make check-layout``) reports two M1.d faults on that layout, Metal1 pads of 0.0416 um2 at (26.780, 0.850) and (13.180, 2.380) um, so it is not a clean layout yet; signoff was not run on it. At 88 sites the placement with these groups is proven infeasible, and at 92 sites the plan ends with two elements shared. The trial's code carries debug switches set from the environment and is kept apart from the product; it is not part of the library.
-
-The trials point at the rows across the latch group: the Metal2 rows on the 0.34 um grid hold five wires of different nets at most, and with the rows over the diffusion columns held for their nets, the PMOS half has one Metal1 row that runs along the cell, under the VDD rail, which every VDD drop crosses. Metal2 on its own 0.41 um grid, or a Metal1 channel, is the next step; neither is built.
-
-The architecture's windows of about six tracks, routed on Metal1 with a joining Metal2 model, were not built. One model per net, with contacts chosen first, closed every cell of the library and every grid case, and it needs no join, whose Metal2 room around the pads was the open part of the windowed design. It does not yet close bl_pbbics or the latch slice, so neither decomposition is measured to close them.
+The architecture's windows of about six tracks, routed on Metal1 with a joining Metal2 model, were not built. One model per net with contacts chosen first closed every cell of the library before bl_pbbics, and with the plan it closes bl_pbbics too. It needs no join, whose Metal2 room around the pads was the open part of the windowed design. Neither decomposition is measured on the latch slice.

@@ -189,21 +189,21 @@ The drawn cell's capacitance was measured on its extracted netlist with the stud
      - 23.94
      - 26.24
    * - bl_wellcap, extracted (fF)
-     - 25.12
-     - 23.94
-     - 26.12
+     - 25.14
+     - 23.96
+     - 26.14
    * - Per monitored inverter, extracted (fF)
-     - 12.56
-     - 11.97
-     - 13.06
+     - 12.57
+     - 11.98
+     - 13.07
    * - Gate leakage, extracted (pA)
      - 532
      - 143
      - 1875
 
-The extracted figures are those of the layout drawn at commit f4a19e6. The extracted value is within 0.5 % of the schematic at every corner. The extracted transistors carry pre_layout=0, which removes the gate overlap that the schematic's cards hold in place of wiring, and the extracted wiring capacitance from VNW adds about as much back. At ss each monitored inverter has 11.97 fF against the 10.8 fF it needs.
+The extracted figures are those of the layout drawn by the solver with its routing plan (doc/solver.rst, section 4.3), measured by ``python -m bulksense.study.wellcap --netlist build/extracted/bl_wellcap.spice`` on the netlist that ``make library`` extracted at that revision. The extracted value is within 0.5 % of the schematic at every corner. The extracted transistors carry pre_layout=0, which removes the gate overlap that the schematic's cards hold in place of wiring, and the extracted wiring capacitance from VNW adds about as much back. At ss each monitored inverter has 11.98 fF against the 10.8 fF it needs.
 
-The hand calculation of tests/test_wellcap.py reads the drawn gates from build/gds/bl_wellcap.gds (GatPoly over Activ: 0.864 um2 NMOS, 1.116 um2 PMOS), which hold 32.87 fF of oxide capacitance at tt. In inversion at VDD the kit's models give 0.82 of the oxide value on a 10 by 10 um NMOS gate and 0.70 on a PMOS gate, 24.59 fF for the drawn gates. The extracted 25.12 fF is 1.02 of that, the rest being the gates' edges and the wiring. The test holds it within 10 % of that figure, and within 3 % of the schematic; the loss of the wiring or of the pre_layout term alone falls outside that band.
+The hand calculation of tests/test_wellcap.py reads the drawn gates from build/gds/bl_wellcap.gds (GatPoly over Activ: 0.864 um2 NMOS, 1.116 um2 PMOS), which hold 32.87 fF of oxide capacitance at tt. In inversion at VDD the kit's models give 0.82 of the oxide value on a 10 by 10 um NMOS gate and 0.70 on a PMOS gate, 24.59 fF for the drawn gates. The extracted 25.14 fF is 1.02 of that, the rest being the gates' edges and the wiring. The test holds it within 10 % of that figure, and within 3 % of the schematic; the loss of the wiring or of the pre_layout term alone falls outside that band.
 
 2.2 NWell junction
 ------------------

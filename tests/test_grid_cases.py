@@ -645,8 +645,7 @@ def test_legs_of_two_nets_fail(turn, tmp_path):
 # LEF ports and pin landings
 # -----------------------------------------------------------------------------
 
-# bl_pbbics joins this list once it builds within a test run
-LEF_CELLS = ["bl_inv_1"]
+LEF_CELLS = ["bl_inv_1", "bl_pbbics"]
 
 
 def lef_regions(text):

@@ -234,14 +234,15 @@ def test_build_writes_its_log_beside_the_gds(tmp_path, capsys):
 
 
 def test_stopped_build_logs_its_failing_solve(tmp_path, capsys):
+    # the sensor's placement needs a search, which one conflict cuts short
     path = tmp_path / "logs" / "stopped.log"
     status = build.main(["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"),
-                         "--log", str(path), "--conflicts", "1", "bl_inv_1"])
+                         "--log", str(path), "--conflicts", "1", "bl_pbbics"])
     assert status == 1
     lines = path.read_text().splitlines()
     failing = [line for line in lines if solvelog.SOLVE.fullmatch(line) and ": UNKNOWN, " in line]
     assert len(failing) == 1
-    assert lines[-2].startswith("stopped: bl_inv_1: ")
+    assert lines[-2].startswith("stopped: bl_pbbics: ")
     assert lines[-1].startswith("library total: 1 cells, ")
     with pytest.raises(SolveLogError, match="ended UNKNOWN"):
         solvelog.read(path)
@@ -275,8 +276,7 @@ def test_fault_build_closes_every_solve_within_half_its_limit(root, tmp_path, pa
 # Hash seed
 # -----------------------------------------------------------------------------
 
-# bl_pbbics, the cell with the largest models, joins this list once it routes
-@pytest.mark.parametrize("cell", ["bl_inv_1", "bl_wellcap"])
+@pytest.mark.parametrize("cell", ["bl_inv_1", "bl_wellcap", "bl_pbbics"])
 def test_hash_seed_changes_no_solve_and_no_gds(root, tmp_path, build_layouts, cell):
     logs, layouts = [], []
     for seed in ("1", "2"):

@@ -394,8 +394,7 @@ def test_metal2_rows_keep_their_pitch():
 # -----------------------------------------------------------------------------
 
 def test_sensor_cdl_reads_as_committed():
-    from bulksense.cells import UNROUTED
-    recipe = UNROUTED["bl_pbbics"]
+    recipe = RECIPES["bl_pbbics"]
     netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, widest=WIDEST)
     assert len(netlist.devices) == 28
     split = {device.name: device.fingers for device in netlist.devices if device.fingers > 1}
@@ -404,13 +403,13 @@ def test_sensor_cdl_reads_as_committed():
 
 
 def test_sensor_places_at_its_stated_width():
-    from bulksense.cells import UNROUTED
-    recipe = UNROUTED["bl_pbbics"]
+    recipe = RECIPES["bl_pbbics"]
     netlist = N.read(recipe.schematic_path, recipe.name, recipe.port_names, widest=WIDEST)
     assert least_sites(P.tracks_needed(netlist)) == 79
     grid = G.make_grid(recipe.stated_sites * rules.SITE_WIDTH, 0, island=False)
     log = Log()
-    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), log=log, limits={"limit": LIMIT / 2})
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), log=log, limits={"limit": LIMIT / 2},
+                        local=True)
     assert placement is not None
     assert all(stats.work <= LIMIT / 2 for stats in log)
     necked = sorted(device.name for device in netlist.devices if P.is_necked(device))
@@ -457,3 +456,73 @@ def test_ranges_stand_left_to_right(tmp_path, first, second):
 def test_garbled_range_list_fails(tmp_path, ranges, message):
     with pytest.raises(N.NetlistError, match=message):
         pair_with(tmp_path, ranges)
+
+
+# -----------------------------------------------------------------------------
+# Local nets
+# -----------------------------------------------------------------------------
+
+STACK = """\
+.SUBCKT stack A B C Y VDD VSS
+MN0 Y A S1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 S1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 S2 C VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 Y A S2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 S2 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 Y C VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+STACK_PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("net, devices, slack", [
+    ("S1", ["MN0", "MN1"], 0),
+    ("S2", ["MN2", "MN3", "MN4"], 2),
+    ("Y", [], 0),
+    ("A", [], 0),
+    ("VSS", [], 0),
+])
+def test_local_nets_and_their_slack(tmp_path, net, devices, slack):
+    netlist = netlist_of(tmp_path, STACK, STACK_PORTS, "stack")
+    found, found_slack = P.local_devices(netlist, net)
+    assert sorted(device.name for device in found) == devices
+    assert found_slack == slack
+
+
+PASS = """\
+.SUBCKT pass A B C Y VDD VSS
+MN0 Y A X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y B X VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1 X C VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 X C VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+
+
+def test_net_in_both_rows_is_not_local(tmp_path):
+    netlist = netlist_of(tmp_path, PASS, STACK_PORTS[:4] + ["VDD", "VSS"], "pass")
+    assert P.local_devices(netlist, "X") == ([], 0)
+
+
+def test_local_net_devices_stand_side_by_side(tmp_path):
+    netlist = netlist_of(tmp_path, STACK, STACK_PORTS, "stack")
+    grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
+    placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), limits={"limit": LIMIT / 2}, local=True)
+    assert placement is not None
+    for net in ("S1", "S2"):
+        devices, slack = P.local_devices(netlist, net)
+        columns = [column for device in devices for column, _net in placement.columns(device)]
+        spans = sum(P.span_of(device) for device in devices)
+        assert max(columns) - min(columns) <= spans + 2 * slack
+
+
+def test_local_windows_only_when_asked(tmp_path):
+    netlist = netlist_of(tmp_path, STACK, STACK_PORTS, "stack")
+    grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
+    names = []
+    for local in (False, True):
+        model = P.build(netlist, grid, ("VDD", "VSS"), local=local)[0]
+        names.append({variable.name for variable in model.Proto().variables})
+    assert sorted(names[1] - names[0]) == ["window_S1", "window_S2"]

@@ -6,9 +6,5 @@ from bulksense.cells import bl_inv_1, bl_pbbics, bl_tapmon, bl_wellcap
 
 RECIPES = {
     recipe.name: recipe
-    for recipe in (bl_inv_1.RECIPE, bl_tapmon.RECIPE, bl_wellcap.RECIPE)
+    for recipe in (bl_inv_1.RECIPE, bl_tapmon.RECIPE, bl_wellcap.RECIPE, bl_pbbics.RECIPE)
 }
-
-# The sensor places at its stated width, but its routing does not close
-# yet, so it is built only when named and stays out of the library.
-UNROUTED = {bl_pbbics.RECIPE.name: bl_pbbics.RECIPE}

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bulksense.rules import LAYERS, PIN_PURPOSE, RULES, TEXT_PURPOSE
+from bulksense.rules import LAYERS, PIN_PURPOSE, RULES, TEXT_PURPOSE, WIDE_LINE
 
 TOOL = "check-layout"
 
@@ -165,6 +165,13 @@ class Geometry:
         if where == "in PWell":
             return region - self["NWell"]
         raise CheckError(f"well {where!r} is not known")
+
+    def length_of(self, value):
+        """A length in nm in database units."""
+        scaled = value / (self.dbu * 1000.0)
+        if abs(scaled - round(scaled)) > 1e-6:
+            raise CheckError(f"{value} nm does not fall on the database unit {self.dbu} um")
+        return round(scaled)
 
     def length(self, row):
         scaled = row.value / (self.dbu * 1000.0)
@@ -380,6 +387,8 @@ class RuleChecker:
             layer = row.layers[0]
             if row.about in ("same net", "different nets") and layer == "NWell":
                 self.well_space(row)
+            elif row.about == "beside a wide line":
+                self.wide_space(row)
             elif row.about:
                 self.cannot(row)
             else:
@@ -427,6 +436,21 @@ class RuleChecker:
 
         if overlap_fails:
             self.mark_region(row, one & other, f"{wording}: the two shapes overlap")
+
+    def wide_space(self, row):
+        """Space to the part of a layer wider than the rule's line, where the
+        two run side by side for more than the rule's run."""
+        if row.name not in WIDE_LINE:
+            self.cannot(row)
+        layer = row.layers[0]
+        wide, run = WIDE_LINE[row.name]
+        half = self.geometry.length_of(wide) // 2
+        drawn = self.geometry[layer]
+        lines = drawn.sized(-half).sized(half)
+        pairs = drawn.separation_check(lines, self.geometry.length(row), False,
+                                       db.Metrics.Projection, None,
+                                       self.geometry.length_of(run) + 1, None)
+        self.mark_pairs(row, pairs, f"{layer} beside a line wider than {wide / 1000:g} um:")
 
     def well_space(self, row):
         value = self.geometry.length(row)

@@ -69,7 +69,8 @@ def generate(recipe, limits=None, echo=None):
                 proven(stats, recipe.name, "place", grid.name,
                        f"{len(grid.xs)} tracks, {needed} needed", limits.get("limit", LIMIT))
                 continue
-            placement = place(netlist, grid, fixed_nets=pinned, log=stats, limits=limits)
+            placement = place(netlist, grid, fixed_nets=pinned, log=stats, limits=limits,
+                              local=bool(recipe.stated_sites))
             if placement is None:
                 continue
             problem, drawn = layout.problem(netlist, placement, pinned)

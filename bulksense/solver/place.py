@@ -197,12 +197,30 @@ def allowed_starts(obj, grid, parity):
     return starts
 
 
+def local_devices(netlist, net):
+    """Devices of a net that joins only diffusions of one row, and the
+    boundaries of slack they are given: none for two devices that can meet
+    on it, one per further device otherwise. Ports, tie nets and gate nets
+    are not local."""
+    if net in netlist.ports or any(tie.net == net for tie in netlist.ties):
+        return [], 0
+    devices = [obj for obj in netlist.devices if net in (obj.drain, obj.source, obj.gate)]
+    if len(devices) < 2 or any(obj.gate == net for obj in devices):
+        return [], 0
+    if len({obj.row for obj in devices}) != 1:
+        return [], 0
+    if len(devices) == 2:
+        at_end = all(net in end_nets(obj, 0) for obj in devices)
+        return devices, 0 if at_end else 1
+    return devices, len(devices) - 1
+
+
 # nets that may cross one diffusion boundary: the Metal2 rows of a row
 # height on the Metal2 pitch
 CROSSING = 5
 
 
-def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING):
+def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING, local=False):
     """Column assignment: each device starts at one diffusion boundary of
     its row, each boundary holds one net, each gate column one gate net."""
     model = cp_model.CpModel()
@@ -283,6 +301,20 @@ def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING):
         for name in right:
             model.Add(sum(b * literal for b, literal in at[name].items()) >= cut)
 
+    # At a stated width, local nets keep their devices side by side, so that
+    # their wire stays short and leaves the rows above to the nets that
+    # pass. The window is not a rule, so a width search goes without it.
+    for net in nets if local else ():
+        devices, slack = local_devices(netlist, net)
+        if not devices:
+            continue
+        window = sum(span_of(obj) for obj in devices) // 2 + slack
+        low = model.NewIntVar(0, count - 1, f"window_{net}")
+        for obj in devices:
+            start = sum(b * literal for b, literal in at[obj.name].items())
+            model.Add(start >= low)
+            model.Add(start + span_of(obj) // 2 <= low + window)
+
     # net spans in tracks, bounded in sum
     spans = []
     ends = {}
@@ -348,12 +380,13 @@ def build(netlist, grid, fixed_nets=(), parity=0, crossing_bound=CROSSING):
     return model, at, flip, spans, tracks
 
 
-def place(netlist, grid, fixed_nets=(), log=None, limits=None):
-    """A placement on the grid, or None when it is proven too narrow."""
+def place(netlist, grid, fixed_nets=(), log=None, limits=None, local=False):
+    """A placement on the grid, or None when it is proven too narrow; with
+    local, the devices of each local net stand side by side."""
     extra = limits or {}
     for parity in (0, 1):
         label = f"{grid.name}, parity {parity}"
-        built = build(netlist, grid, fixed_nets, parity)
+        built = build(netlist, grid, fixed_nets, parity, local=local)
         if built is None:
             proven(log, netlist.cell, "place", label, "an object has no column inside the sides",
                    extra.get("limit", LIMIT))

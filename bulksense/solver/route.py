@@ -261,6 +261,42 @@ class Rules:
     only:     dict
     banned:   set
     landing:  set
+    runs:     list
+
+
+def wide_runs(found, fixed):
+    """Windows of consecutive Metal1 edges along a row whose union runs
+    beside a wide fixed line (a rail) under M1.e's space for more than its
+    run. One net may not draw every edge of a window."""
+    wide, run = rules.WIDE_LINE["M1.e"]
+    space = rules.nm("M1.e")
+    lines = [shape.rect for shape in fixed if shape.layer == "Metal1"
+             and min(shape.rect[2] - shape.rect[0], shape.rect[3] - shape.rect[1]) > wide]
+
+    def beside(rect):
+        for line in lines:
+            if rect[2] <= line[0] or line[2] <= rect[0]:
+                continue
+            if max(line[1] - rect[3], rect[1] - line[3]) < space:
+                return True
+        return False
+
+    rows = {}
+    for number, element in enumerate(found):
+        if element.key[0] == "M1h" and beside(element.shapes[0][1]):
+            rows.setdefault(element.key[2], []).append(number)
+    windows = []
+    for row in sorted(rows):
+        numbers = sorted(rows[row], key=lambda number: found[number].key[1])
+        for start, first in enumerate(numbers):
+            for end in range(start, len(numbers)):
+                last = numbers[end]
+                if found[last].key[1] - found[first].key[1] != end - start:
+                    break
+                if found[last].shapes[0][1][2] - found[first].shapes[0][1][0] > run:
+                    windows.append(tuple(numbers[start:end + 1]))
+                    break
+    return windows
 
 
 def conflicts(found, fixed):
@@ -385,7 +421,7 @@ def conflicts(found, fixed):
             else:
                 apart.add(pair)
 
-    return Rules(apart, bridged, same_net, only, banned, landing)
+    return Rules(apart, bridged, same_net, only, banned, landing, wide_runs(found, fixed))
 
 
 # -----------------------------------------------------------------------------
@@ -532,13 +568,14 @@ class Board:
         self.chosen = {}
         self.access = {}
         self.fixed_owner = {}
+        self.fixed_nets = [shape.net for shape in problem.fixed]
         for shape in problem.fixed:
             for node in shape.nodes:
                 self.fixed_owner[node] = shape.net
 
         # Every grid row over a diffusion column, and the gate row over each
-        # gate, is held for its own net, so no other net's wire can take a
-        # terminal's way in before that terminal is routed.
+        # gate, is held for its own net while contacts are chosen, so no
+        # contact of another net takes a terminal's way in.
         self.held = {}
         for column in problem.columns:
             for j in column.under or column.rows:
@@ -549,6 +586,9 @@ class Board:
             self.held.pop(node, None)
         self.static_owner = {**self.held, **self.fixed_owner}
         self.owner = dict(self.static_owner)
+        self.reserved = {}
+        self.claimed = {}
+        self.first = {}
 
         # each element's pair rules, so a model reads only its own
         self.apart_of = {}
@@ -561,6 +601,42 @@ class Board:
             self.bridged_of.setdefault(first, []).append((key, options))
             if not isinstance(second, tuple):
                 self.bridged_of.setdefault(second, []).append((key, options))
+
+    def beside_fixed(self, number, net):
+        """Whether an element stands too near a fixed shape of another net
+        for any bridge to mend it."""
+        for (_first, second), _options in self.bridged_of.get(number, ()):
+            if isinstance(second, tuple) and self.fixed_nets[second[1]] != net:
+                return True
+        return False
+
+    def release(self):
+        """Drops the holds over terminals, keeping fixed shapes and drawn
+        elements."""
+        self.held = {}
+        self.static_owner = dict(self.fixed_owner)
+        self.erase([])
+
+    def footprint(self, numbers):
+        """Elements that may not be drawn on another net beside these."""
+        out = set(numbers)
+        for number in numbers:
+            out |= self.clash.get(number, set())
+        return out
+
+    def reserve(self, planned, net_of):
+        """Keeps every planned route's footprint for its net, and its very
+        elements for its job, so that another job of the net does not take
+        them."""
+        for name, numbers in sorted(planned.items()):
+            for number in self.footprint(numbers):
+                self.reserved.setdefault(number, set()).add(net_of[name])
+            for number in numbers:
+                self.claimed[number] = name
+
+    def unreserve(self):
+        self.reserved = {}
+        self.claimed = {}
 
     def draw(self, numbers, net):
         for number in numbers:
@@ -576,9 +652,9 @@ class Board:
             for node in grid_nodes(self.found[number].nodes):
                 self.owner[node] = net
 
-    def free_for(self, number, net, drawn=True):
-        """Whether an element may still be drawn on a net; with drawn
-        false, as if no net's wires were drawn yet."""
+    def free_for(self, number, net, drawn=True, job=None):
+        """Whether an element may still be drawn on a net, by a job where one
+        is named; with drawn false, as if no net's wires were drawn yet."""
         if number in self.rules.banned:
             return False
         if number in self.rules.only and net not in self.rules.only[number]:
@@ -587,6 +663,10 @@ class Board:
             return all(self.static_owner.get(node, net) == net
                        for node in grid_nodes(self.found[number].nodes))
         if number in self.chosen:
+            return False
+        if any(other != net for other in self.reserved.get(number, ())):
+            return False
+        if job is not None and self.claimed.get(number, job) != job:
             return False
         for node in grid_nodes(self.found[number].nodes):
             if self.owner.get(node, net) != net:
@@ -623,7 +703,7 @@ def candidates(board, job, drawn=True):
             continue
         if element.kind == "dcon" and element.key[1:3] not in column_keys:
             continue
-        if board.free_for(number, net, drawn):
+        if board.free_for(number, net, drawn, job.name) and not board.beside_fixed(number, net):
             out.append(number)
     return out
 
@@ -639,7 +719,7 @@ def blockers(board, job):
     """Numbers drawn on other nets that stand in the way of the route the
     job would take on an empty board."""
     path = maze(board.found, candidates(board, job, drawn=False), job, supply_of(job),
-                board.apart_of, board.access)
+                board.apart_of, board.access, fixed=board.fixed_owner)
     found = set()
     for number in path:
         for other in sorted(board.clash.get(number, set()) | {number}):
@@ -838,7 +918,8 @@ def add_job(model, problem, board, job, tag="", prefer=None):
             raise RouteError(f"no place for a pin of {net}")
         model.AddExactlyOne(pads)
 
-    path = set(prefer) if prefer else maze(found, list(use), job, supply, board.apart_of, board.access)
+    path = set(prefer) if prefer else maze(found, list(use), job, supply, board.apart_of, board.access,
+                                           fixed=board.fixed_owner)
     for number, var in sorted(use.items()):
         model.AddHint(var, number in path)
 
@@ -875,6 +956,18 @@ def build(problem, board, jobs, prefer=None):
                     if same and x != y and pair not in rules_found.apart and pair not in rules_found.bridged:
                         continue
                     model.Add(var + uses[b][y] <= 1)
+
+    # M1.e: no window beside a rail drawn whole by one net
+    for window in rules_found.runs:
+        for net in sorted({job.net for job in jobs}):
+            mine = [index for index, job in enumerate(jobs) if job.net == net]
+            drawn = sum(1 for number in window if board.chosen.get(number) == net)
+            free = [number for number in window
+                     if board.chosen.get(number) != net and any(number in uses[index] for index in mine)]
+            if drawn + len(free) < len(window):
+                continue
+            terms = [uses[index][number] for number in free for index in mine if number in uses[index]]
+            model.Add(sum(terms) <= len(window) - 1 - drawn)
     return model, uses
 
 
@@ -885,12 +978,30 @@ def build(problem, board, jobs, prefer=None):
 COST = {"edge": 2, "drop": 2, "via": 6, "pin": 1, "gcon": 1, "dcon": 1}
 
 
-def maze(found, use, job, supply, apart_of=None, access=None):
+# Ways a maze path stands at a metal node: on a wire of the node, on a pad
+# (a via, pin or contact) that still needs a wire there, or on a single
+# Metal2 edge after a pad, which needs a second edge for M2.d.
+ON_WIRE, ON_PAD, ON_ONE_EDGE = 0, 1, 2
+
+
+# elements of a path looked back on for its own pairs and runs
+LOOK_BACK = 6
+
+
+def maze(found, use, job, supply, apart_of=None, access=None, price=None, whole=False, fixed=None,
+         runs_of=None):
     """Elements of a tree that joins the terminals by shortest paths over
     the elements a model may use, each path kept clear of the pairs that may
-    not stand together with the tree so far. It only seeds the model, which
-    proves or mends it against every rule."""
+    not stand together with the tree so far. Like the model, a path puts a
+    wire at every metal node that holds a pad, and no Metal2 run of one
+    edge between two pads, except on a fixed shape of the net. It only seeds
+    the model, which proves or mends it against every rule. price, where
+    given, adds to each element's cost; with whole, a terminal left
+    unreached gives None. With runs_of (the M1.e windows of each edge), a
+    path also keeps clear of its own last few elements where they may not
+    stand together, and fills no window with them."""
     access = access or {}
+    fixed = fixed or {}
     graph = {}
 
     def join(a, b, number):
@@ -908,47 +1019,103 @@ def maze(found, use, job, supply, apart_of=None, access=None):
         for number in access.get(group.node, ()):
             join(group.node, found[number].nodes[0], None)
 
+    def bare(node):
+        return node[0] in ("M1", "M2") and fixed.get(node) != job.net
+
+    def step_to(state, number, other):
+        """The state at the far end of a step, or None where the rules
+        refuse it. A single Metal2 edge keeps its number, so that the path
+        cannot turn back over it and count it twice."""
+        node, way, edge = state
+        kind = None if number is None else found[number].kind
+        if kind in ("edge", "drop"):
+            if way == ON_ONE_EDGE and number == edge:
+                return None
+            if not bare(other):
+                return (other, ON_WIRE, None)
+            if found[number].key[0].startswith("M2") and way == ON_PAD and bare(node):
+                return (other, ON_ONE_EDGE, number)
+            return (other, ON_WIRE, None)
+        if bare(node) and way != ON_WIRE:
+            return None
+        return (other, ON_PAD if bare(other) else ON_WIRE, None)
+
+    def behind(state):
+        """The last elements of the best path to a state."""
+        out = set()
+        while len(out) < LOOK_BACK and best[state][1] is not None:
+            _cost, state, number = best[state]
+            if number is not None:
+                out.add(number)
+        return out
+
+    def own_clash(state, number):
+        pairs = apart_of.get(number, ()) if apart_of else ()
+        windows = runs_of.get(number, ())
+        if not pairs and not windows:
+            return False
+        recent = behind(state) | chosen
+        if any(other in recent for other in pairs):
+            return True
+        return any(all(other == number or other in recent for other in window) for window in windows)
+
     tree_nodes = {supply[0]}
     chosen = set()
     for target in supply[1:]:
         if target in tree_nodes:
             continue
-        best = {node: (0, None, None) for node in tree_nodes}
-        heap = [(0, str(node), node) for node in sorted(tree_nodes, key=str)]
+        starts = [(node, ON_WIRE, None) for node in sorted(tree_nodes, key=str)]
+        best = {state: (0, None, None) for state in starts}
+        heap = [(0, str(state), state) for state in starts]
         heapq.heapify(heap)
-        reached = False
+        reached = None
         while heap:
-            cost, _name, node = heapq.heappop(heap)
-            if cost > best[node][0]:
+            cost, _name, state = heapq.heappop(heap)
+            node = state[0]
+            if cost > best[state][0]:
                 continue
             if node == target:
-                reached = True
+                reached = state
                 break
+            # a pin is an end of the tree, never a way between two pads
+            if node[0] == "pin" and (node not in tree_nodes or node != supply[0]):
+                continue
             for other, number in graph.get(node, ()):
+                following = step_to(state, number, other)
+                if following is None:
+                    continue
                 step = 0 if number is None else COST[found[number].kind]
+                if price is not None and number is not None:
+                    step += price(number)
                 if number is not None and number in chosen:
                     step = 0
                 elif number is not None and apart_of and any(n in chosen for n in apart_of.get(number, ())):
                     continue
+                elif number is not None and runs_of is not None and own_clash(state, number):
+                    continue
                 total = cost + step
-                if other not in best or total < best[other][0]:
-                    best[other] = (total, node, number)
-                    heapq.heappush(heap, (total, str(other), other))
-        if not reached:
+                if following not in best or total < best[following][0]:
+                    best[following] = (total, state, number)
+                    heapq.heappush(heap, (total, str(following), following))
+        if reached is None:
+            if whole:
+                return None
             break
-        node = target
-        while best[node][1] is not None:
-            _cost, previous, number = best[node]
+        state = reached
+        while best[state][1] is not None:
+            _cost, previous, number = best[state]
             if number is not None:
                 chosen.add(number)
-            tree_nodes.add(node)
-            node = previous
+            tree_nodes.add(state[0])
+            state = previous
     return chosen
 
 
-def route(problem, log=None, limits=None, cell=""):
-    """A routing of every net, one model per net against the nets drawn
-    before it, or None when it does not close within the restarts."""
+def prepared(problem, log=None, limits=None, cell=""):
+    """The board with every terminal's contacts drawn, and the jobs, or
+    None where the crossing count or the contacts model refuses the grid.
+    Once contacts are chosen, the holds over the terminals are released, as
+    the plan keeps each net's way instead."""
     grid = problem.grid
     found = elements(grid) + [element for element in
                               gate_contacts(grid, problem.gates) + column_contacts(grid, problem.columns)
@@ -966,14 +1133,8 @@ def route(problem, log=None, limits=None, cell=""):
                f"{rows} rows free", limit)
         return None
 
-
     clash, at_node = clashes(found, rules_found)
     board = Board(problem, found, rules_found, clash, at_node)
-
-    # Nets are routed in turn. One that fails rips up the nets drawn in its
-    # window, is routed first, and they follow it again. One that fails a
-    # second time is routed together with those nets in one model. The
-    # rip-ups are bounded by count.
     try:
         terminals = access(problem, board, log, cell, extra)
     except RouteError as error:
@@ -984,7 +1145,28 @@ def route(problem, log=None, limits=None, cell=""):
     for node, numbers in sorted(terminals.items(), key=lambda item: str(item[0])):
         board.draw(numbers, board_net(problem, node))
     board.access = dict(terminals)
+    board.first = dict(terminals)
+    board.release()
+    return board, jobs
 
+
+def route(problem, log=None, limits=None, cell=""):
+    """A routing of every net, one model per net against the nets drawn
+    before it, or None when it does not close within the restarts."""
+    grid = problem.grid
+    extra = limits or {}
+    limit = extra.get("limit", LIMIT)
+    ready = prepared(problem, log, limits, cell)
+    if ready is None:
+        return None
+    board, jobs = ready
+    found = board.found
+    terminals = board.first
+
+    # Nets are routed in turn. One that fails rips up the nets drawn in its
+    # window, is routed first, and they follow it again. One that fails a
+    # second time is routed together with those nets in one model. The
+    # rip-ups are bounded by count.
     # a ripped-up net takes back its first contacts where they are still free
     def restore(job):
         for item in job.groups:
@@ -995,6 +1177,14 @@ def route(problem, log=None, limits=None, cell=""):
                 board.draw(numbers, item.net)
                 board.access[item.node] = numbers
 
+    # The plan of every net by negotiated congestion seeds each model, and
+    # while it holds, each net keeps clear of the others' planned routes.
+    # The import stands here because negotiate imports this module.
+    from bulksense.solver.negotiate import plan
+    planned, _rounds = plan(board, jobs)
+    if planned:
+        board.reserve(planned, {job.name: job.net for job in jobs})
+
     queue = first_order(jobs)
     drawn = []
     ripups = 0
@@ -1004,6 +1194,8 @@ def route(problem, log=None, limits=None, cell=""):
     # A job may move its own terminals' contacts: they are lifted while it
     # is solved, and put back if it fails.
     def attempt(group, prefer=None):
+        if prefer is None and planned:
+            prefer = {job.name: planned[job.name] for job in group}
         names = " + ".join(job.name for job in group)
         for job in group:
             tries[job.name] = tries.get(job.name, 0) + 1
@@ -1037,6 +1229,12 @@ def route(problem, log=None, limits=None, cell=""):
             board.draw(found_numbers[0], job.net)
             drawn.append((job, found_numbers[0]))
             continue
+        # the first failure ends the plan's reservations, and the job is
+        # tried again without them before any rip-up
+        if board.reserved:
+            board.unreserve()
+            queue.insert(0, job)
+            continue
         failures[job.name] = failures.get(job.name, 0) + 1
         blocking = blockers(board, job)
         in_way = [(len(blocking & set(numbers)), index) for index, (_other, numbers) in enumerate(drawn)]
@@ -1063,7 +1261,7 @@ def route(problem, log=None, limits=None, cell=""):
         for other, numbers in zip(group, solved):
             board.draw(numbers, other.net)
             drawn.append((other, numbers))
-    return routing_of(board)
+    return routing_of(board, jobs)
 
 
 def joined(found, job, access, numbers):
@@ -1191,10 +1389,18 @@ def access(problem, board, log, cell, extra):
     return chosen
 
 
-def routing_of(board):
+def routing_of(board, jobs):
+    """The drawn elements by kind. A net held in one diffusion column (two
+    devices meeting on it) has no job. Its contacts are chosen with the
+    others and stand while the nets are routed, as the sensor closed only
+    that way, and are left out here, as they join nothing and their pads
+    alone are under M1.d."""
+    routed = {group.node for job in jobs for group in job.groups}
     chosen = {"pin": [], "gcon": [], "dcon": [], "other": []}
     for number in sorted(board.chosen):
         element = board.found[number]
+        if element.kind in ("dcon", "gcon") and element.ends[0] not in routed:
+            continue
         kind = element.kind if element.kind in chosen else "other"
         chosen[kind].append((element, board.chosen[number]))
     return Routing(tuple(chosen["other"]), tuple(chosen["pin"]),

@@ -13,7 +13,7 @@ module bl_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.116, 0.104);
+    (A => Y) = (0.116, 0.103);
   endspecify
 
 endmodule

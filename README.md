@@ -11,20 +11,15 @@ The cells built so far are listed below. signoff/pending lists every cell, view,
 | bl_inv_1 | tapless inverter, drive 1, bodies on VNW and VPW | 1.44 x 3.78 |
 | bl_tapmon | NWell and substrate ties to the Metal2 bulk tracks, no tie to a rail | 0.96 x 3.78 |
 | bl_wellcap | island well capacitor, VNW to VSS, one for every two monitored inverters | 3.36 x 3.78 |
+| bl_pbbics | bulk current sensor on an island's NWell, FLAG_OUT until RESET_N; 28 transistors, tapped, stands in an ordinary row | 42.72 x 3.78 |
 
-The row template, the bulk tracks and the reasons for their place are given in doc/template.rst.
+The row template, the bulk tracks and the reasons for their place are given in doc/template.rst. doc/strike_study.rst gives the design of the sensor and the capacitor, the strike and normal-operation figures, and the largest island that one sensor can watch.
 
-The island's sensor is designed in schematic and not drawn yet: its recipe places at the stated 82 sites, but the solver's routing does not close there (doc/solver.rst, section 8). doc/strike_study.rst gives the design of the sensor and the capacitor, the strike and normal-operation figures, and the largest island that one sensor can watch.
-
-| Cell | Function | Schematic |
-|------|----------|-----------|
-| bl_pbbics | bulk current sensor on an island's NWell, FLAG_OUT until RESET_N; 28 transistors | cells/bl_pbbics.cdl |
-
-The committed views are listed below. bl_tapmon and bl_wellcap have no output, so they have no Liberty or Verilog model; bl_tapmon's bench (benches/tapmon/isolation.sp) stands in for signoff's logic and arc checks.
+The committed views are listed below. bl_tapmon and bl_wellcap have no output, so they have no Liberty or Verilog model; bl_tapmon's bench (benches/tapmon/isolation.sp) stands in for signoff's logic and arc checks. The sensor's Liberty entry, Verilog model and datasheet are not made yet, and its logic, Liberty and arc items stand on the pending list.
 
 | View | Folder | Cells |
 |------|--------|-------|
-| LEF | views/lef | bl_inv_1, bl_tapmon, bl_wellcap |
+| LEF | views/lef | bl_inv_1, bl_tapmon, bl_wellcap, bl_pbbics |
 | Liberty, tt (1.20 V, 25 C) and ss (1.08 V, 125 C) | views/lib | bl_inv_1 |
 | Verilog with specify delays | views/verilog | bl_inv_1 |
 | Datasheet | doc/datasheets | bl_inv_1 |

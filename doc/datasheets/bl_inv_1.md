@@ -20,7 +20,7 @@ The pins below are those of the LEF written by `make library`, with the input ca
 
 | Pin | Direction | Use    | bl_inv_1 tt (fF) | sg13g2_inv_1 tt (fF) | bl_inv_1 ss (fF) | sg13g2_inv_1 ss (fF) |
 |-----|-----------|--------|------------------|----------------------|------------------|----------------------|
-| A   | input     | signal | 3.08             | 2.87                 | 2.96             | 2.70                 |
+| A   | input     | signal | 3.05             | 2.87                 | 2.93             | 2.70                 |
 | Y   | output    | signal |                  |                      |                  |                      |
 | VDD | inout     | power  |                  |                      |                  |                      |
 | VSS | inout     | ground |                  |                      |                  |                      |
@@ -52,10 +52,10 @@ Delays and output transitions, in ps, are given below at an input transition of 
 
 | Arc    | Table           | bl_inv_1 tt (ps) | sg13g2_inv_1 tt (ps) | bl_inv_1 ss (ps) | sg13g2_inv_1 ss (ps) |
 |--------|-----------------|------------------|----------------------|------------------|----------------------|
-| A to Y | cell_rise       | 116.4            | 127.4                | 161.0            | 172.2                |
-| A to Y | cell_fall       | 103.8            | 117.9                | 145.2            | 162.2                |
-| A to Y | rise_transition | 103.0            | 110.2                | 158.4            | 159.3                |
-| A to Y | fall_transition | 77.6             | 88.9                 | 126.2            | 131.6                |
+| A to Y | cell_rise       | 115.9            | 127.4                | 160.3            | 172.2                |
+| A to Y | cell_fall       | 103.4            | 117.9                | 144.6            | 162.2                |
+| A to Y | rise_transition | 102.7            | 110.2                | 157.8            | 159.3                |
+| A to Y | fall_transition | 77.3             | 88.9                 | 125.7            | 131.6                |
 
 ## 6 Leakage
 
@@ -73,9 +73,9 @@ The internal energy of one output rise (rise_power) and of one output fall (fall
 
 | Arc    | Table          | bl_inv_1 tt (fJ) | sg13g2_inv_1 tt (fJ) | bl_inv_1 ss (fJ) | sg13g2_inv_1 ss (fJ) |
 |--------|----------------|------------------|----------------------|------------------|----------------------|
-| A to Y | rise_power     | 4.18             | 1.71                 | 3.39             | 1.47                 |
-| A to Y | fall_power     | -0.171           | 1.75                 | 0.0178           | 1.50                 |
-| A to Y | rise plus fall | 4.01             | 3.46                 | 3.41             | 2.97                 |
+| A to Y | rise_power     | 4.15             | 1.71                 | 3.37             | 1.47                 |
+| A to Y | fall_power     | -0.327           | 1.75                 | -0.112           | 1.50                 |
+| A to Y | rise plus fall | 3.82             | 3.46                 | 3.25             | 2.97                 |
 
 ## 8 Island
 
