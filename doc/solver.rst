@@ -211,7 +211,7 @@ The cases below were run on this machine and do not close. Each stands on the pe
    * - Netlist
      - Outcome
    * - dice_latch_16 (one DICE latch slice, 16 devices), every port taken as a pin
-     - At 19, 20, 21 and 22 sites (9.12 to 10.56 um) the placement closes, and the routing stops in both phases at rst_b, a port on one NMOS gate, whose model is INFEASIBLE with only the rail joins drawn. Its window (the gate's column and two tracks either side) offers the poly contact's own node and the highest row for a pin pad. A pad on the contact's node carries no flow, and the way up the gate's track to the highest row was not found; no drawn net stands in the way, so no rip-up is tried. The probes ran ``generate()`` on a recipe with the stated width. The same stop is seen with the solver before the plan, at 19 sites.
+     - At 19, 20, 21 and 22 sites (9.12 to 10.56 um) the placement closes and the routing does not. At 19 sites it stops in both phases at rst_b, a port on one NMOS gate (track 9), whose model is INFEASIBLE with only the rail joins drawn. With only the contacts drawn, its model with the way forced up the gate's track to a pin pad on the highest row is OPTIMAL. In the routing order the VDD join of the PMOS column beside it (track 10) stands within spacing of that pad, and the rip-up does not take it up: the maze it runs on an empty board reaches a pin pad on the gate row beside another net's poly contact (track 11), which the model refuses, so no drawn net is found in the way. At 20 to 22 sites the routing stops at clkb_a, m1 and RESET_B after their rip-ups. The probes ran ``generate()`` on a recipe with the stated width; the same stop at rst_b is seen with the solver before the plan.
    * - dice_ff_52 (52 devices), pair members at opposite ends
      - Placed at 28.8 um with every device of the _a member on the left half and every device of the _b member on the right (0.51 units), 12 nets cross the busiest cut and 11 the middle one. The crossing count does not refuse it: each cut offers 8 Metal1 rows and 5 Metal2 rows. The count is a bound that holds for any router, and it proves nothing at 12 nets. Unsliced and without the pair sides, the width search still does not close within half the limit (tests/test_solver_size.py keeps the case as a listed miss).
 

@@ -5,20 +5,15 @@
 import pytest
 
 from bulksense import rules
+from bulksense.cells.recipe import Port, Recipe
+from bulksense.solver import checker
 from bulksense.solver import grid as G
 from bulksense.solver import layout
 from bulksense.solver import netlist as N
 from bulksense.solver import place as P
 from bulksense.solver import route as R
 from bulksense.solver.negotiate import plan, price_of, unsettled
-
-INVERTER = """\
-.SUBCKT inv A Y VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-.ENDS
-"""
-
+from bulksense.writers import gds
 
 # -----------------------------------------------------------------------------
 # Small graphs for the maze
@@ -162,8 +157,8 @@ def test_run_at_the_wide_space_takes_no_window():
     assert R.wide_runs(row_edges([(0, 500), (500, 1005)], 215), [narrow]) == []
 
 
-def test_rail_rows_hold_three_edge_windows(tmp_path):
-    board, _jobs = inverter_board(tmp_path, sites=6)
+def test_rail_rows_hold_three_edge_windows(cases):
+    board, _jobs = board_of(cases, sites=6)
     rows = {board.found[number].key[2] for window in board.rules.runs for number in window}
     assert rows == {0, len(G.ROWS) - 1}
     assert {len(window) for window in board.rules.runs} == {3}
@@ -221,10 +216,8 @@ def test_route_of_an_unknown_job_fails():
 # Plan of a placed cell
 # -----------------------------------------------------------------------------
 
-def inverter_board(tmp_path, sites=3):
-    path = tmp_path / "inv.cdl"
-    path.write_text(INVERTER)
-    netlist = N.read(path, "inv", ["A", "Y", "VDD", "VSS"])
+def board_of(cases, sites=3, name="inverter", ports=("A", "Y", "VDD", "VSS")):
+    netlist = N.read(cases / f"{name}.cdl", name, list(ports))
     grid = G.make_grid(sites * rules.SITE_WIDTH, 0, island=False)
     placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"))
     problem, _drawn = layout.problem(netlist, placement, ("VDD", "VSS"))
@@ -235,8 +228,8 @@ def inverter_board(tmp_path, sites=3):
 SETTLES = 3
 
 
-def test_inverter_plan_settles(tmp_path):
-    board, jobs = inverter_board(tmp_path)
+def test_inverter_plan_settles(cases):
+    board, jobs = board_of(cases)
     routes, rounds = plan(board, jobs)
     assert rounds == SETTLES
     assert sorted(routes) == sorted(job.name for job in jobs)
@@ -244,7 +237,39 @@ def test_inverter_plan_settles(tmp_path):
                      {job.name: job.net for job in jobs}, board.apart_of) == set()
 
 
-def test_plan_one_round_short_is_not_settled(tmp_path):
-    board, jobs = inverter_board(tmp_path)
+def test_reservations_keep_a_planned_way(cases):
+    # local_stack has three VDD joins
+    board, jobs = board_of(cases, 9, "local_stack", ("A", "B", "C", "Y", "VDD", "VSS"))
+    routes, _rounds = plan(board, jobs)
+    board.reserve(routes, {job.name: job.net for job in jobs})
+    first, second = [job for job in jobs if job.net == "VDD"][:2]
+    number = next(number for number in sorted(routes[first.name]) if board.found[number].kind == "edge")
+    other = next(job for job in jobs if job.net != "VDD")
+    assert board.free_for(number, "VDD", job=first.name)
+    assert not board.free_for(number, "VDD", job=second.name)
+    assert not board.free_for(number, other.net, job=other.name)
+    board.unreserve()
+    assert board.free_for(number, "VDD", job=second.name)
+
+
+def test_plan_one_round_short_is_not_settled(cases):
+    board, jobs = board_of(cases)
     assert plan(board, jobs, rounds=SETTLES - 1) == (None, SETTLES - 1)
     assert plan(board, jobs, rounds=SETTLES)[1] == SETTLES
+
+
+# -----------------------------------------------------------------------------
+# A net on one shared column
+# -----------------------------------------------------------------------------
+
+def test_net_on_one_shared_column_takes_no_contact(cases, tmp_path):
+    # at 9 sites the local windows put MN0 and MN1 on one S1 column
+    ports = [Port(name, "INOUT") for name in ("A", "B", "C", "Y")]
+    ports += [Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
+    recipe = Recipe(name="local_stack", ports=ports, nets=["S1", "S2"], island=False,
+                    schematic=str(cases / "local_stack.cdl"), stated_sites=9)
+    path = gds.write(recipe, tmp_path)
+    nets = {net for _box, net in recipe.solution().routed}
+    assert "S1" not in nets and "S2" in nets
+    report, = checker.check_file(path)
+    assert report.violations == []

@@ -462,19 +462,11 @@ def test_garbled_range_list_fails(tmp_path, ranges, message):
 # Local nets
 # -----------------------------------------------------------------------------
 
-STACK = """\
-.SUBCKT stack A B C Y VDD VSS
-MN0 Y A S1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN1 S1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN2 S2 C VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN3 Y A S2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN4 S2 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP2 Y C VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-.ENDS
-"""
 STACK_PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
+
+
+def case_netlist(cases, name):
+    return N.read(cases / f"{name}.cdl", name, STACK_PORTS)
 
 
 @pytest.mark.parametrize("net, devices, slack", [
@@ -484,30 +476,20 @@ STACK_PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
     ("A", [], 0),
     ("VSS", [], 0),
 ])
-def test_local_nets_and_their_slack(tmp_path, net, devices, slack):
-    netlist = netlist_of(tmp_path, STACK, STACK_PORTS, "stack")
+def test_local_nets_and_their_slack(cases, net, devices, slack):
+    netlist = case_netlist(cases, "local_stack")
     found, found_slack = P.local_devices(netlist, net)
     assert sorted(device.name for device in found) == devices
     assert found_slack == slack
 
 
-PASS = """\
-.SUBCKT pass A B C Y VDD VSS
-MN0 Y A X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Y B X VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN1 X C VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP1 X C VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-.ENDS
-"""
-
-
-def test_net_in_both_rows_is_not_local(tmp_path):
-    netlist = netlist_of(tmp_path, PASS, STACK_PORTS[:4] + ["VDD", "VSS"], "pass")
+def test_net_in_both_rows_is_not_local(cases):
+    netlist = case_netlist(cases, "local_pass")
     assert P.local_devices(netlist, "X") == ([], 0)
 
 
-def test_local_net_devices_stand_side_by_side(tmp_path):
-    netlist = netlist_of(tmp_path, STACK, STACK_PORTS, "stack")
+def test_local_net_devices_stand_side_by_side(cases):
+    netlist = case_netlist(cases, "local_stack")
     grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
     placement = P.place(netlist, grid, fixed_nets=("VDD", "VSS"), limits={"limit": LIMIT / 2}, local=True)
     assert placement is not None
@@ -518,8 +500,8 @@ def test_local_net_devices_stand_side_by_side(tmp_path):
         assert max(columns) - min(columns) <= spans + 2 * slack
 
 
-def test_local_windows_only_when_asked(tmp_path):
-    netlist = netlist_of(tmp_path, STACK, STACK_PORTS, "stack")
+def test_local_windows_only_when_asked(cases):
+    netlist = case_netlist(cases, "local_stack")
     grid = G.make_grid(least_sites(P.tracks_needed(netlist)) * rules.SITE_WIDTH + 960, 0, island=False)
     names = []
     for local in (False, True):

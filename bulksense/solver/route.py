@@ -963,7 +963,7 @@ def build(problem, board, jobs, prefer=None):
             mine = [index for index, job in enumerate(jobs) if job.net == net]
             drawn = sum(1 for number in window if board.chosen.get(number) == net)
             free = [number for number in window
-                     if board.chosen.get(number) != net and any(number in uses[index] for index in mine)]
+                    if board.chosen.get(number) != net and any(number in uses[index] for index in mine)]
             if drawn + len(free) < len(window):
                 continue
             terms = [uses[index][number] for number in free for index in mine if number in uses[index]]
