@@ -52,21 +52,21 @@ The extracted netlist holds no capacitance between the NWell and the substrate, 
 2.2 CI time on 2 cores
 ----------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 1290.3 s with exit 0 at commit 0f5b284, once the solver's new grid drew bl_wellcap and solved bl_inv_1 and bl_tapmon again, against the limit of 60 minutes. The same run on 8 cores at commit f4a19e6 took 371.9 s. The two-core rehearsal had taken 81.7 s for the first cells, 200.6 s once the solver drew them (commit 9a2c491), 411.0 s once the first cells were characterised at tt and ss (commit 3f94a0c) and 1814.3 s once the strike structures were judged on their schematics (commit 030c490). The stages took the wall times below in the latest run.
+``taskset -c 0,1 bash .ci/run`` on a clean clone, with an empty HOME, ended in 1223.1 s with exit 0 at commit 89a3d69, once the solver drew bl_pbbics with its routing plan, against the limit of 60 minutes. The same run on 8 cores at commit 3467987 took 725.9 s. The two-core rehearsal had taken 81.7 s for the first cells, 200.6 s once the solver drew them (commit 9a2c491), 411.0 s once the first cells were characterised at tt and ss (commit 3f94a0c), 1814.3 s once the strike structures were judged on their schematics (commit 030c490) and 1290.3 s at commit 0f5b284. The stages took the wall times below in the latest run.
 
 =========================================================  ==========
 Stage                                                      Wall (s)
 =========================================================  ==========
-validate, both configurations and both limits files        2.9
-Python environment                                         21.4
-layouts                                                    1.7
-extract                                                    1.5
-liberty, tt and ss                                         20.7
-verilog and datasheets                                     1.2
-check-layout                                               0.2
-unit tests, one kit deck call, the listed solver miss      147.8
-signoff run of the library, with both planted faults       35.9
-signoff run of the strike structures                       1057.0
+validate, both configurations and both limits files        3.2
+Python environment                                         23.9
+layouts                                                    78.1
+extract                                                    3.5
+liberty, tt and ss                                         70.7
+verilog and datasheets                                     3.2
+check-layout                                               5.4
+unit tests, one kit deck call, the listed solver miss      413.3
+signoff run of the library, with both planted faults       28.7
+signoff run of the strike structures                       593.1
 =========================================================  ==========
 
-The strike structures take three quarters of the time. Their benches printed 45.5 core-minutes in that run, most of it the ten-inverter chain's detection at tt and ss (366 ngspice runs at each), and the 8-core CI run at commit fe5f988 spent 516.8 s in this stage (bulksense sensor study, section 9).
+The strike structures take about half of the time and the unit tests a third. The unit tests build bl_pbbics three times, once in the test process and twice under two hash seeds. In the two-core run at commit 0f5b284 the strike benches printed 45.5 core-minutes, most of it the ten-inverter chain's detection at tt and ss (366 ngspice runs at each), and the 8-core CI run at commit fe5f988 spent 516.8 s in this stage (bulksense sensor study, section 9).
