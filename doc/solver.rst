@@ -212,6 +212,8 @@ The cases below were run on this machine and do not close. Each stands on the pe
      - Outcome
    * - dice_latch_16 (one DICE latch slice, 16 devices), every port taken as a pin
      - At 19, 20, 21 and 22 sites (9.12 to 10.56 um) the placement closes and the routing does not. At 19 sites it stops in both phases at rst_b, a port on one NMOS gate (track 9), whose model is INFEASIBLE with only the rail joins drawn. With only the contacts drawn, its model with the way forced up the gate's track to a pin pad on the highest row is OPTIMAL. In the routing order the VDD join of the PMOS column beside it (track 10) stands within spacing of that pad, and the rip-up does not take it up: the maze it runs on an empty board reaches a pin pad on the gate row beside another net's poly contact (track 11), which the model refuses, so no drawn net is found in the way. At 20 to 22 sites the routing stops at clkb_a, m1 and RESET_B after their rip-ups. The probes ran ``generate()`` on a recipe with the stated width; the same stop at rst_b is seen with the solver before the plan.
+
+       The plan never settles on the slice. It was run alone six times for 600 or 1000 rounds: at 19 sites with growth 1.05 and step 1; at 24 sites with 1.02 and 2, 1.05 and 1, 1.1 and 0.5, and 1.2 and 8; and at 30 sites with 1.05 and 1. At its best round each run kept 97 to 107 elements shared, and the runs at 24 and 30 sites ended alike, as the placement packs the devices from the left at both widths. Over 200 rounds at 19 and 22 sites it does not settle either with m1 to m4 taken as inner nets without pins. Only five nets must cross the busiest cut at 19 sites and six at 24, against the count's 8 Metal1 and 5 Metal2 rows, but horizontal Metal1 cannot pass a diffusion column within one row of another net's contact (0.13 um from its end cap to the wire), so in the device rows the crossing nets ride on the Metal2 rows, which stand apart by one grid row at least on the 0.34 um grid. Metal2 on its own 0.41 um grid, or the double-height row that the flip-flop takes, is the next step; neither is built.
    * - dice_ff_52 (52 devices), pair members at opposite ends
      - Placed at 28.8 um with every device of the _a member on the left half and every device of the _b member on the right (0.51 units), 12 nets cross the busiest cut and 11 the middle one. The crossing count does not refuse it: each cut offers 8 Metal1 rows and 5 Metal2 rows. The count is a bound that holds for any router, and it proves nothing at 12 nets. Unsliced and without the pair sides, the width search still does not close within half the limit (tests/test_solver_size.py keeps the case as a listed miss).
 
