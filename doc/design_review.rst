@@ -296,7 +296,7 @@ The findings on the solver's grid and slices are given below with the project's 
    * - G4
      - Routing models at about 5 s of one core per unit of work would cost 39 to 52 core-minutes for ten models at half the limit, against 5 core-minutes for the layout stage.
      - degrades (CI time)
-     - The work of every solve and each cell's total are logged and printed, and the layout stage is budgeted at 20 core-minutes. The library's whole layout stage took 85.4 s of wall time and 85.9 s of CPU time (1.43 core-minutes), 83.4 s of it for bl_pbbics, whose largest model has 7321 variables (solver, section 7).
+     - The work of every solve and each cell's total are logged and printed, and the layout stage is budgeted at 20 core-minutes. The library's whole layout stage took 83.6 s of wall time and 84.2 s of CPU time (1.40 core-minutes), 82.0 s of it for bl_pbbics, whose largest model has 7321 variables (solver, section 7).
      - The layout stage's printed time in CI and in the two-core rehearsal (doc/risks.rst, section 2.2).
    * - G5
      - Slicing the sensor by function gives 87 sites, wider than the whole cell's bound, because the PMOS row over a long NMOS gate can no longer hold other devices.
@@ -356,12 +356,12 @@ The findings on the plan by negotiated congestion (doc/solver.rst, section 4.3) 
    * - P1
      - bl_pbbics closed at 96 sites only with the values set from the environment. With the code's defaults (40 rounds, growth 1.5, holds kept) a joint model took 74.6 of 100 units; with the growth at 1.25 instead of 1.2 the plan did not settle and the cell did not close.
      - blocks
-     - The values are constants of the solver (200 rounds, growth 1.2, history step 2.0), the holds are released in code, and nothing is read from the environment. The maze now keeps the model's rules (P5), and with it the plan settles at 96 sites in 24 rounds and every model of the cell closes on its first try.
+     - The values are constants of the solver (200 rounds, growth 1.2, history step 2.0), the holds are released in code, and nothing is read from the environment. The maze now keeps the model's rules (P5). With it the plan settled at 96 sites in 24 rounds, and at the stated 89 sites it settles in 177 rounds and every routing model of the cell closes on its first try.
      - The clean build's solve log (solver, section 7) and tests/test_solvelog.py. The growth and history values were not swept again on the final code.
    * - P2
      - The nets S2 and SETP join two devices on one shared diffusion column, so they have no routing job, but the contacts model gave each column a contact. The pads stood alone at 0.0416 um2, under M1.d, and the build still reported the cell.
      - blocks
-     - Contacts of a net with no job are left out of the written cell (solver, section 4.2). check-layout runs on every cell in ``make check``.
+     - A net with no job takes no contact (solver, section 4.2). check-layout runs on every cell in ``make check``.
      - check-layout is clean on bl_pbbics, and signoff's drc judges it.
    * - P3
      - The local-net window is not a rule, yet a placement INFEASIBLE under it reads like a width proof: at 88 sites with the four groups the placement is INFEASIBLE with the window and OPTIMAL without it (HOLD alone causes it).

@@ -94,7 +94,7 @@ M1.e asks 0.22 um between Metal1 and a line wider than 0.3 um where the two run 
 
 One model chooses the contacts of every terminal before any wire is drawn: one poly contact per gate column, and per diffusion column the count the recipe states for its devices (two for bl_inv_1), at least one. In this model diffusion contacts keep their end caps along the column and poly contacts along the gate row, so the tracks between them start free. No two chosen contacts of different nets stand within the spacing of each other, and each keeps a Metal1 edge at its node that no contact of another net blocks. While this model runs, the grid nodes over every diffusion column and the gate row over every gate are held for their own net. The holds are released once the contacts are chosen, and the plan of section 4.3 keeps each net's way instead.
 
-A net that joins two devices on one shared diffusion column (S2 and SETP of bl_pbbics) has nothing to route. Its contacts are chosen and stand while the other nets are routed, because bl_pbbics closed only that way, and they are left out of the written cell, as they join nothing and their Metal1 pads alone are under M1.d. check-layout notes such a column as a series node between gates.
+A net that joins two devices on one shared diffusion column (S2 and SETP of bl_pbbics) has nothing to route, and it takes no contact: a contact would join nothing, and its Metal1 pad alone is under M1.d. check-layout notes such a column as a series node between gates.
 
 4.3 Plan
 --------
@@ -191,9 +191,9 @@ The cells of the library as solved are given below, from the solve log of ``make
      - 42.72 um (89 sites, stated), 161.48 um2
      - 79 sites (111 tracks)
      - sg13g2_dfrbp_1, 13.92 um, 52.6 um2
-     - 36 solves, work 3.065: placement 7321 variables, 16557 constraints, 0.999 units; contacts 599 variables; 33 routing models, all OPTIMAL on their first try but N2, which closed on its second after the plan's reservations were dropped; the largest 4892 variables and 30410 constraints (N2), the most work 0.511 units
+     - 35 solves, work 2.150: placement 7321 variables, 16557 constraints, 0.999 units; contacts 589 variables; 32 routing models, each OPTIMAL on its first try, the largest 3855 variables and 22424 constraints at 0.329 units (BULK)
 
-The plan of bl_pbbics settles in 91 rounds at 89 sites. The stated width is the narrowest that closed: with the four groups and the local windows the placement is INFEASIBLE at 88 sites in both phases and parities, and the cell closed at 89, 90, 92, 94 and 96 sites in probes that ran ``generate()`` at each width. The plan's values were swept on the placement at 96 sites (phase 0), before the width was brought down: with present-factor growths of 1.1, 1.2 and 1.3 and history steps of 1, 2 and 4 it settled after 24 to 85 rounds in eight of the nine pairs, and at growth 1.2 with step 1 it did not settle in 200 rounds. The layout stage took 85.44 s of wall time and 85.85 s of CPU time for the library (1.43 core-minutes), 83.4 s of it for bl_pbbics.
+The plan of bl_pbbics settles in 177 of its 200 rounds at 89 sites (a probe of the plan alone on the same placement). The stated width is the narrowest that closed: with the four groups the placement is INFEASIBLE at 82, 84 and 86 sites, and with the local windows also at 88, where without them it closes and its routing did not (in a probe with the lone contacts still chosen); the cell closed at 89 and 90 sites, and before the lone contacts were dropped also at 92, 94 and 96 sites, in probes that ran ``generate()`` at each width. The plan's values were swept on the placement at 96 sites (phase 0), with the lone contacts still chosen: with present-factor growths of 1.1, 1.2 and 1.3 and history steps of 1, 2 and 4 it settled after 24 to 85 rounds in eight of the nine pairs, and at growth 1.2 with step 1 it did not settle in 200 rounds. The layout stage took 83.64 s of wall time and 84.23 s of CPU time for the library (1.40 core-minutes), 82.0 s of it for bl_pbbics.
 
 bl_pbbics is 3.1 times the area of sg13g2_dfrbp_1 and 13.3 times the 12.1 um2 of the reference paper's sensor scaled to this node (48.4 um2 as published). Its schematic keeps gate lengths up to 12 um for matching in the sensing stage (sensor study), and the rows over its long gates hold only their own gate nets. It is 10 sites wider than its placement's lower bound of 79, which counts fingers and gate columns and not the local windows.
 
@@ -240,6 +240,8 @@ Before the plan closed it, bl_pbbics was tried as follows. Each trial ran ``gene
    * - The same with M1.e in the rule table and the models
      - The plan did not settle: RST ran four edges under the VDD rail and FLAG_INT kept a pair of its own, both refused by the models.
    * - The maze held to the model's rules (section 4.3) and each job's planned elements kept from the other jobs of its net
-     - Settles in 24 rounds at 96 sites and closes. This is the solver as built, and the stated width was then brought down to 89 sites (section 7).
+     - Settles in 24 rounds at 96 sites and closes, with the lone contacts kept while routing and left out of the written cell. The stated width was then brought down to 89 sites.
+   * - The same with the lone contacts dropped from the contacts model
+     - Closes at 89 and 90 sites with every routing model OPTIMAL on its first try. This is the solver as built (section 7).
 
 The architecture's windows of about six tracks, routed on Metal1 with a joining Metal2 model, were not built. One model per net with contacts chosen first closed every cell of the library before bl_pbbics, and with the plan it closes bl_pbbics too. It needs no join, whose Metal2 room around the pads was the open part of the windowed design. Neither decomposition is measured on the latch slice.

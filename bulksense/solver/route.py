@@ -1136,7 +1136,7 @@ def prepared(problem, log=None, limits=None, cell=""):
     clash, at_node = clashes(found, rules_found)
     board = Board(problem, found, rules_found, clash, at_node)
     try:
-        terminals = access(problem, board, log, cell, extra)
+        terminals = access(problem, board, jobs, log, cell, extra)
     except RouteError as error:
         proven(log, cell, "route", f"{grid.name}, contacts", str(error), limit)
         return None
@@ -1261,7 +1261,7 @@ def route(problem, log=None, limits=None, cell=""):
         for other, numbers in zip(group, solved):
             board.draw(numbers, other.net)
             drawn.append((other, numbers))
-    return routing_of(board, jobs)
+    return routing_of(board)
 
 
 def joined(found, job, access, numbers):
@@ -1310,14 +1310,14 @@ def board_net(problem, node):
     return next(group.net for group in problem.groups if group.node == node)
 
 
-def access(problem, board, log, cell, extra):
-    """Contacts of every terminal, chosen together before any wire: a poly
-    contact per gate column and the stated contacts per diffusion column,
-    each with a free Metal1 wire at its node, none beside a contact of
-    another net."""
+def access(problem, board, jobs, log, cell, extra):
+    """Contacts of every routed terminal, chosen together before any wire: a
+    poly contact per gate column and the stated contacts per diffusion
+    column, each with a free Metal1 wire at its node, none beside a contact
+    of another net."""
     found = board.found
     model = cp_model.CpModel()
-    net_of = {group.node: group.net for group in problem.groups}
+    net_of = {group.node: group.net for job in jobs for group in job.groups}
     need = {("col", column.row, column.track): column.need for column in problem.columns}
 
     # Contacts keep their Metal1 end caps along the diffusion column and
@@ -1389,18 +1389,10 @@ def access(problem, board, log, cell, extra):
     return chosen
 
 
-def routing_of(board, jobs):
-    """The drawn elements by kind. A net held in one diffusion column (two
-    devices meeting on it) has no job. Its contacts are chosen with the
-    others and stand while the nets are routed, as the sensor closed only
-    that way, and are left out here, as they join nothing and their pads
-    alone are under M1.d."""
-    routed = {group.node for job in jobs for group in job.groups}
+def routing_of(board):
     chosen = {"pin": [], "gcon": [], "dcon": [], "other": []}
     for number in sorted(board.chosen):
         element = board.found[number]
-        if element.kind in ("dcon", "gcon") and element.ends[0] not in routed:
-            continue
         kind = element.kind if element.kind in chosen else "other"
         chosen[kind].append((element, board.chosen[number]))
     return Routing(tuple(chosen["other"]), tuple(chosen["pin"]),
