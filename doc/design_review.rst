@@ -356,7 +356,7 @@ The findings on the plan by negotiated congestion (doc/solver.rst, section 4.3) 
    * - P1
      - bl_pbbics closed at 96 sites only with the values set from the environment. With the code's defaults (40 rounds, growth 1.5, holds kept) a joint model took 74.6 of 100 units; with the growth at 1.25 instead of 1.2 the plan did not settle and the cell did not close.
      - blocks
-     - The values are constants of the solver (200 rounds, growth 1.2, history step 2.0), the holds are released in code, and nothing is read from the environment. The maze now keeps the model's rules (P5). With it the plan settled at 96 sites in 24 rounds, and at the stated 89 sites it settles in 177 rounds and every routing model of the cell closes on its first try.
+     - The values are constants of the solver (400 rounds, growth 1.2, history step 2.0), the holds are released in code, and nothing is read from the environment. The maze now keeps the model's rules (P5). With it the plan settled at 96 sites in 24 rounds, and at the stated 89 sites it settles in 177 rounds and every routing model of the cell closes on its first try.
      - The clean build's solve log (solver, section 7) and tests/test_solvelog.py. The growth and history values were not swept again on the final code.
    * - P2
      - The nets S2 and SETP join two devices on one shared diffusion column, so they have no routing job, but the contacts model gave each column a contact. The pads stood alone at 0.0416 um2, under M1.d, and the build still reported the cell.

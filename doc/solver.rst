@@ -99,7 +99,7 @@ A net that joins two devices on one shared diffusion column (S2 and SETP of bl_p
 4.3 Plan
 --------
 
-Before any routing model, every net is planned by negotiated congestion (bulksense/solver/negotiate.py). Each round routes every job again with a maze: a tree of least-cost paths over the elements its model may use, with the job's chosen contacts fixed. An element's cost is raised by its history and by the jobs of other nets whose footprint (their elements and every element within spacing of them) holds it now. The price is (cost + history) x (1 + present x holders) - cost. The present factor starts at 1 and grows by 1.2 each round, and every element still shared after a round adds 2 to its history. The plan settles when no element is shared, and it is given up after 200 rounds. The values are given below.
+Before any routing model, every net is planned by negotiated congestion (bulksense/solver/negotiate.py). Each round routes every job again with a maze: a tree of least-cost paths over the elements its model may use, with the job's chosen contacts fixed. An element's cost is raised by its history and by the jobs of other nets whose footprint (their elements and every element within spacing of them) holds it now. The price is (cost + history) x (1 + present x holders) - cost. The present factor starts at 1 and grows by 1.2 each round, and every element still shared after a round adds 2 to its history. The plan settles when no element is shared, and it is given up after 400 rounds, twice the rounds that bl_pbbics needs. The values are given below.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Before any routing model, every net is planned by negotiated congestion (bulksen
      - Value
      - Note
    * - Rounds
-     - 200
+     - 400
      - a count, not a time
    * - Present factor, first round
      - 1.0
@@ -193,7 +193,7 @@ The cells of the library as solved are given below, from the solve log of ``make
      - sg13g2_dfrbp_1, 13.92 um, 52.6 um2
      - 35 solves, work 2.150: placement 7321 variables, 16557 constraints, 0.999 units; contacts 589 variables; 32 routing models, each OPTIMAL on its first try, the largest 3855 variables and 22424 constraints at 0.329 units (BULK)
 
-The plan of bl_pbbics settles in 177 of its 200 rounds at 89 sites (a probe of the plan alone on the same placement). The stated width is the narrowest that closed: with the four groups the placement is INFEASIBLE at 82, 84 and 86 sites, and with the local windows also at 88, where without them it closes and its routing did not (in a probe with the lone contacts still chosen); the cell closed at 89 and 90 sites, and before the lone contacts were dropped also at 92, 94 and 96 sites, in probes that ran ``generate()`` at each width. The plan's values were swept on the placement at 96 sites (phase 0), with the lone contacts still chosen: with present-factor growths of 1.1, 1.2 and 1.3 and history steps of 1, 2 and 4 it settled after 24 to 85 rounds in eight of the nine pairs, and at growth 1.2 with step 1 it did not settle in 200 rounds. The layout stage took 83.64 s of wall time and 84.23 s of CPU time for the library (1.40 core-minutes), 82.0 s of it for bl_pbbics.
+The plan of bl_pbbics settles in 177 rounds at 89 sites (a probe of the plan alone on the same placement). The stated width is the narrowest that closed: with the four groups the placement is INFEASIBLE at 82, 84 and 86 sites, and with the local windows also at 88, where without them it closes and its routing did not (in a probe with the lone contacts still chosen); the cell closed at 89 and 90 sites, and before the lone contacts were dropped also at 92, 94 and 96 sites, in probes that ran ``generate()`` at each width. The plan's values were swept on the placement at 96 sites (phase 0), with the lone contacts still chosen: with present-factor growths of 1.1, 1.2 and 1.3 and history steps of 1, 2 and 4 it settled after 24 to 85 rounds in eight of the nine pairs, and at growth 1.2 with step 1 it did not settle in 200 rounds. The layout stage took 83.64 s of wall time and 84.23 s of CPU time for the library (1.40 core-minutes), 82.0 s of it for bl_pbbics.
 
 bl_pbbics is 3.1 times the area of sg13g2_dfrbp_1 and 13.3 times the 12.1 um2 of the reference paper's sensor scaled to this node (48.4 um2 as published). Its schematic keeps gate lengths up to 12 um for matching in the sensing stage (sensor study), and the rows over its long gates hold only their own gate nets. It is 10 sites wider than its placement's lower bound of 79, which counts fingers and gate columns and not the local windows.
 

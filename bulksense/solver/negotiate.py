@@ -5,7 +5,7 @@
 from bulksense.solver.route import COST, candidates, maze, supply_of
 
 # rounds and prices
-ROUNDS         = 200
+ROUNDS         = 400
 PRESENT_FIRST  = 1.0
 PRESENT_GROWTH = 1.2
 HISTORY_STEP   = 2.0
