@@ -366,6 +366,13 @@ def m2_d(s, d):
     s.rect("Metal2", 0, 0, AREA_SIDE["M2.d"], d)
 
 
+# a 0.5 um line and a wire beside it over a 1.2 um run
+
+def m2_e(s, d):
+    s.rect("Metal2", 0, 0, 2000, 500)
+    s.rect("Metal2", 400, 500 + d, 1600, 700 + d)
+
+
 # The reach runs from the near edge of the tie to the far edge of the
 # diffusion, because the kit rules speak of any portion of the diffusion.
 
@@ -430,6 +437,7 @@ BUILDERS = {
     "M2.c":   m2_c,
     "M2.c1":  m2_c1,
     "M2.d":   m2_d,
+    "M2.e":   m2_e,
     "LU.a":   lu_a,
     "LU.b":   lu_b,
 }

@@ -96,13 +96,14 @@ RULES = [
     Rule("M2.c",   "enclosure", ("Metal2", "Via1"),       5),
     Rule("M2.c1",  "enclosure", ("Metal2", "Via1"),      50,  "end cap"),
     Rule("M2.d",   "area",      ("Metal2",),         144000),
+    Rule("M2.e",   "space",     ("Metal2",),            240,  "beside a wide line"),
     Rule("LU.a",   "reach",     ("P+Activ", "NWell tie"),     20000),
     Rule("LU.b",   "reach",     ("N+Activ", "substrate tie"), 20000),
 ]
 
 # A wide line is wider than this, and the rule holds where an edge runs
 # beside it for more than the run.
-WIDE_LINE = {"M1.e": (300, 1000)}
+WIDE_LINE = {"M1.e": (300, 1000), "M2.e": (390, 1000)}
 
 _BY_NAME = {rule.name: rule for rule in RULES}
 

@@ -89,6 +89,8 @@ Every pair of shapes on one layer that comes within the solver's spacing is exam
 
 M1.e asks 0.22 um between Metal1 and a line wider than 0.3 um where the two run side by side for more than 1.0 um. The rails are such lines, and a wire on the lowest or highest row stands 0.21 um from its rail. On those rows every three consecutive Metal1 edges (1.18 um) form a window that one net may not fill, while two edges (0.84 um) may run together.
 
+M2.e asks 0.24 um beside a Metal2 line wider than 0.39 um. It is in the rule table and the checker, and no Metal2 shape of the grid is that wide, so the routing model does not hold it.
+
 4.2 Contacts first
 ------------------
 
