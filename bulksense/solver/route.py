@@ -384,6 +384,9 @@ def conflicts(found, fixed):
                 options = [c for c in bridges(grid_nodes(element.nodes), set(shape.nodes))
                            if c != number and clean(layer, [shape.rect, rect_e]
                                                     + [r for l, r in found[c].shapes if l == layer])]
+                # within spacing of a fixed shape, an element may only be
+                # drawn on that shape's net, with a bridge
+                only[number] = only.get(number, {shape.net}) & {shape.net}
                 if options:
                     key = (number, ("f", owner[1] if owner[0] == "f" else owner_b[1]))
                     bridged.setdefault(key, set()).update(options)
@@ -568,7 +571,6 @@ class Board:
         self.chosen = {}
         self.access = {}
         self.fixed_owner = {}
-        self.fixed_nets = [shape.net for shape in problem.fixed]
         for shape in problem.fixed:
             for node in shape.nodes:
                 self.fixed_owner[node] = shape.net
@@ -601,14 +603,6 @@ class Board:
             self.bridged_of.setdefault(first, []).append((key, options))
             if not isinstance(second, tuple):
                 self.bridged_of.setdefault(second, []).append((key, options))
-
-    def beside_fixed(self, number, net):
-        """Whether an element stands too near a fixed shape of another net
-        for any bridge to mend it."""
-        for (_first, second), _options in self.bridged_of.get(number, ()):
-            if isinstance(second, tuple) and self.fixed_nets[second[1]] != net:
-                return True
-        return False
 
     def release(self):
         """Drops the holds over terminals, keeping fixed shapes and drawn
@@ -703,7 +697,7 @@ def candidates(board, job, drawn=True):
             continue
         if element.kind == "dcon" and element.key[1:3] not in column_keys:
             continue
-        if board.free_for(number, net, drawn, job.name) and not board.beside_fixed(number, net):
+        if board.free_for(number, net, drawn, job.name):
             out.append(number)
     return out
 
@@ -1078,7 +1072,7 @@ def maze(found, use, job, supply, apart_of=None, access=None, price=None, whole=
                 reached = state
                 break
             # a pin is an end of the tree, never a way between two pads
-            if node[0] == "pin" and (node not in tree_nodes or node != supply[0]):
+            if node[0] == "pin" and node != supply[0]:
                 continue
             for other, number in graph.get(node, ()):
                 following = step_to(state, number, other)
