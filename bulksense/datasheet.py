@@ -543,7 +543,12 @@ class Sheet:
                  "Beyond that size a 50 ps strike at the SET threshold is not flagged at the slow "
                  "corner (the island_size bench of signoff/strike_chains.toml, described in the "
                  "bulksense sensor study, section 5.3). RESET_N of the sensor must be asserted "
-                 "once after power-up."]]
+                 "once after power-up.", "",
+                 "The sensor compares the island's VNW with VDD, and the armed well follows VDD "
+                 "only through the sensor's weak hold (M8), so a rise of VDD that is fast against "
+                 "that hold raises FLAG_OUT as a strike does. Every figure of the sensor study is "
+                 "taken with a steady VDD, and the rise of VDD that an island tolerates is not "
+                 "measured."]]
 
     def text(self):
         parts = ([[HEADER.format(name=self.name)], self.title(), self.function(), self.pins(),

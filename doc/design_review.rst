@@ -5,7 +5,7 @@ bulksense design review
 1 Basis
 =======
 
-The plan of the library (the architecture) has been checked against the specification four times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. The routing that replaced the plan's windows was read against the plan and its issue after it was built, by running its cells and the latch slice, and gave N1 to N4, entered in section 7. The plan by negotiated congestion that routes bl_pbbics was read against the plan and its issue before it entered the solver, by running its trial code on bl_pbbics and the latch slice, and gave P1 to P6, entered in section 8. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
+The plan of the library (the architecture) has been checked against the specification four times. The first check gave the findings R1 to R11 of the design review of the architecture, section 2, and the plan was changed for each of them. The second gave six cases (Cases from a second review of the plan), entered here as S1 to S6. The third read the sensing window of the sensor and gave W1 to W5 (the design review of the architecture, section 4), entered in section 5 with W6, a gap on the sensor's supply found in the project's own documents. The fourth read the solver's grid and slices and gave G1 to G5 (the design review of the architecture, section 5), entered in section 6. The routing that replaced the plan's windows was read against the plan after it was built, by running its cells and the latch slice, and gave N1 to N4, entered in section 7. The plan by negotiated congestion that routes bl_pbbics was read against the plan before it entered the solver, by running its trial code on bl_pbbics and the latch slice, and gave P1 to P6, entered in section 8. No case of the second check was simulated when it was filed. Each one was worked here against the plan's own numbers, and the working is given in section 4.
 
 The library is built in the order of the architecture, section 11. The parts named in the tables below are listed here.
 
@@ -27,10 +27,10 @@ The library is built in the order of the architecture, section 11. The parts nam
      - built for combinational cells with one output; constraint tables of sequential cells not built
    * - 4
      - the sensor and its benches
-     - built in schematic (bl_pbbics, bl_wellcap, the ten-inverter chain and the fifty-inverter bank); the 50 ps row misses one strike at ss
+     - built (bl_pbbics and bl_wellcap drawn, the ten-inverter chain and the fifty-inverter bank in schematic); the 50 ps row misses one strike at ss
    * - 5
      - the solver's grid and routing for cells of the sensor's size, bl_pbbics and bl_wellcap drawn
-     - built for bl_wellcap, with bl_inv_1 and bl_tapmon solved again; bl_pbbics places at its stated width but its routing does not close, and neither does the latch slice's
+     - built for bl_wellcap and bl_pbbics, with bl_inv_1 and bl_tapmon solved again; the latch slice's routing does not close
    * - 6
      - the first routed block
      - not built
@@ -241,8 +241,8 @@ The findings on the sensor's sensing window are given below with the project's f
    * - W1
      - The exploratory comparator's trip spread over mismatch (46 mV at tt) leaves no room between the 50 mV droop and a strike drop of 70 to 100 mV at ss, and it flagged at rest on 42 of 200 samples.
      - blocks
-     - A sensing stage with larger compared devices and a trip that moves 12.7 mV over the corners; its spread is 4.07 mV at tt. The rule of the corner spread plus six spreads within the window is not met (37 mV against about 15 mV at ss), so the ss trip stands just above the ss droop and the tt trip 3.9 spreads above the tt droop.
-     - Rows bank50_mismatch_false_flags and chain10_mismatch_unflagged over ten fixed-seed samples at tt, both met, and the stretch row pbbics_trip_spread (4.07 mV against 2 mV, listed on the pending list), sensor study sections 5.3 and 6.
+     - A sensing stage with larger compared devices and a trip that moves 12.7 mV over the corners; its spread is 5.70 mV at tt over 40 mismatch samples. The rule of the corner spread plus six spreads within the window is not met (46.9 mV against about 15 mV at ss), so the ss trip stands just above the ss droop and the tt trip 2.8 spreads above the tt droop.
+     - Rows bank50_mismatch_false_flags and chain10_mismatch_unflagged over ten fixed-seed samples at tt, both met, and the stretch row pbbics_trip_spread (5.70 mV over 40 samples in the CI run of commit 28e2c2c, against 2 mV, listed on the pending list), sensor study sections 5.3 and 6.
    * - W2
      - A smaller well capacitor per inverter gave 58 mV of bank droop at ss, and ss is the worst droop corner.
      - blocks
@@ -252,7 +252,7 @@ The findings on the sensor's sensing window are given below with the project's f
      - The capacitance fits neither bl_fill_1 nor bl_tapmon, so the droop row fails as planned.
      - blocks
      - bl_wellcap (four sites, NMOS and PMOS capacitors from VNW to VSS, once per two inverters), chosen over a MIM capacitor by island area and routing, sensor study section 2.1.
-     - The structures of signoff/strike_chains.toml hold bl_wellcap from its CDL. Its drawing and signoff's drawn checks belong to the next part (todo:cell:bl_wellcap). The island overhead figure belongs to the area study (todo:study:island_area).
+     - The structures of signoff/strike_chains.toml hold bl_wellcap from its CDL. The drawn cell passes signoff's drc, abutment, lvs, pex, lef and original. The island overhead figure belongs to the area study (todo:study:island_area).
    * - W4
      - The strike drop falls as one over the island size while the droop does not, so a large island is blind to 50 ps strikes at ss.
      - degrades
@@ -263,6 +263,11 @@ The findings on the sensor's sensing window are given below with the project's f
      - process
      - The DICE flip-flop and the shift register come before the drawn strike structures.
      - The order of the parts in section 1.
+   * - W6
+     - A fast rise of VDD raises FLAG_OUT without a strike, as BULK follows VDD only through M8. No document said so.
+     - degrades
+     - Stated in the sensor study, section 1, and the bl_inv_1 datasheet, section 8.
+     - No run steps VDD.
 
 6 Review of the solver's grid and slices
 ========================================

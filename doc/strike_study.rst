@@ -9,6 +9,8 @@ bl_pbbics watches one island's NWell (BULK). In the armed state FLAG_B is high, 
 
 The sensing stage is an NMOS pair (M15 on BULK, M16 on VDD) with a PMOS mirror (M18, M19) whose input is the VDD side, so its current rises, and the mirror stays fast, when the well falls. OUT1 is the drain of M15. It rests near the tail node and rises when M16's mirrored current exceeds M15's. The second stage (M22 to M24) switches N2 low once OUT1 has risen, and its pull-down is starved by M24 so that the stage draws little current at rest. The trip point comes from the pair and the second stage together, and it is set with the tail device M17 and the mirror ratio.
 
+The sensing stage reads BULK against VDD, not against a fixed level. While armed the well follows VDD only through M8 and M2, and the island's capacitance (bl_wellcap and the NWell junction) stands to VSS. A rise of VDD that is fast against that hold therefore looks to the stage like a fall of the well, and it raises FLAG_OUT as a strike does. Every figure of this study is taken with a steady VDD, and the rise of VDD that an island tolerates is not measured.
+
 The devices are given below. The schematic is cells/bl_pbbics.cdl, from sg13_lv_nmos and sg13_lv_pmos only, 28 transistors.
 
 .. list-table::
@@ -420,7 +422,7 @@ The sensor needs about the same charge from both profiles, 10.6 fC at ss and 12.
 5.3 Sensing stage, static current and island size
 -------------------------------------------------
 
-The sensing stage's trip is the BULK drop at which N2 falls through VDD/2 with the well swept slowly (pbbics_trip). The nominal trips are from ``signoff sim signoff/strike_chains.toml pbbics_trip --schematic --samples 0`` at each corner, the spread from the 20 mismatch samples of the whole run. The static current is the supply current of the armed sensor at rest (pbbics_static). The figures are given below.
+The sensing stage's trip is the BULK drop at which N2 falls through VDD/2 with the well swept slowly (pbbics_trip). The nominal trips are from ``signoff sim signoff/strike_chains.toml pbbics_trip --schematic --samples 0`` at each corner. The spread is the one sigma of mismatch samples 1 to 40 at tt, from the whole run of ``signoff run signoff/strike_chains.toml`` in CI on a clean clone at commit 28e2c2c. The static current is the supply current of the armed sensor at rest (pbbics_static). The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +436,8 @@ The sensing stage's trip is the BULK drop at which N2 falls through VDD/2 with t
      - 42.8
      - 30.8
      - 43.5
-   * - Trip spread over mismatch, one sigma (mV)
-     - 4.07
+   * - Trip spread over mismatch, one sigma of 40 samples (mV)
+     - 5.70
      -
      -
    * - Static current (uA)
@@ -456,7 +458,7 @@ The island-size run (island_size, at ss) struck chains of 2 to 10 inverters on t
 
 The window is the room between the largest droop that must not raise the flag and the least strike drop that must. With the island's capacitance C per inverter and a fixed part F (the NWell junction, the sensor's input and the chain's own junctions), fifty inverters that fall together drop the well by 50 q / (50 C + F) and a strike of charge Q on ten inverters by Q / (10 C + F), where q is about 0.4 fC per falling output. At ss the runs of section 5 give a droop of 30.5 mV and a drop of about 45 mV from the 8.67 fC of the 50 ps SET threshold, so the window at ss is about 15 mV wide, above a droop of 30.5 mV.
 
-The architecture's rule (review W1) asks that the corner spread of the trip plus six mismatch spreads fit in that window. The trip's corner spread is 12.7 mV (30.8 to 43.5 mV) and six spreads are 24.4 mV, 37.1 mV in all against 15 mV, so the rule is not met. The sizing instead places the ss trip just above the ss droop, where mismatch is not a row, and keeps the tt trip 15.7 mV (3.9 spreads) above the tt droop, where the mismatch rows hold. Even with no corner spread, six spreads within 15 mV need a spread of 2.5 mV, about 2.7 times the compared gate area and, at the same speed, 2.7 times the tail current. With the present corner spread of 12.7 mV no gate area meets the rule, so a trip that tracks the corners more closely comes first (section 8).
+The architecture's rule (review W1) asks that the corner spread of the trip plus six mismatch spreads fit in that window. The trip's corner spread is 12.7 mV (30.8 to 43.5 mV) and six spreads are 34.2 mV, 46.9 mV in all against 15 mV, so the rule is not met. The sizing instead places the ss trip just above the ss droop, where mismatch is not a row, and keeps the tt trip 15.7 mV (2.8 spreads) above the tt droop, where the mismatch rows hold. Even with no corner spread, six spreads within 15 mV need a spread of 2.5 mV, about 5.2 times the compared gate area and, at the same speed, 5.2 times the tail current. With the present corner spread of 12.7 mV no gate area meets the rule, so a trip that tracks the corners more closely comes first (section 8).
 
 7 Hand calculations
 ===================

@@ -81,6 +81,8 @@ The internal energy of one output rise (rise_power) and of one output fall (fall
 
 bl_inv_1 stands only in islands, each watched by one bl_pbbics on its VNW. An island holds at most 6 monitored inverters, with one bl_wellcap for every 2 of them and bl_tapmon at both ends. Beyond that size a 50 ps strike at the SET threshold is not flagged at the slow corner (the island_size bench of signoff/strike_chains.toml, described in the bulksense sensor study, section 5.3). RESET_N of the sensor must be asserted once after power-up.
 
+The sensor compares the island's VNW with VDD, and the armed well follows VDD only through the sensor's weak hold (M8), so a rise of VDD that is fast against that hold raises FLAG_OUT as a strike does. Every figure of the sensor study is taken with a steady VDD, and the rise of VDD that an island tolerates is not measured.
+
 ## 9 Sources
 
 The figures of this datasheet are taken from the sources below.
